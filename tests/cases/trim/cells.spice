@@ -1,0 +1,1 @@
+* Leaf cells: none, the stand-in top cell holds the whole circuit
