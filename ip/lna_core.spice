@@ -8,15 +8,16 @@ xm1 d1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=640 l=0.15 nf=64 ad=92.8 as=95.7 pd=6
 * M2: half of M1 keeps the cascode node light, so Lx can resonate it
 xm2 d2 vg2 s2 vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
 
-* Bias replica, a quarter of the pair at the same finger width
-* A quarter keeps its Vt mismatch against M1 near 1 mV, so the untrimmed current stays inside the DAC reach
-xm1b rep_d vg1 rep_s vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+* Bias replica, 3/8 of the pair at the same finger width
+* At 3/8 the Vt mismatch against M1 gives about 1.25% sigma of core current at tt_mm, so replica,
+* DAC and mirrors together keep 3 sigma of the untrimmed current inside 5%. A quarter gave 1.45%.
+xm1b rep_d vg1 rep_s vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=246.9 ps=267.5
 * M2B at half the density of M2 cancels the DIBL of M2's higher drain voltage, so M1B sees M1's drain voltage
-xm2b vg1 vg2 rep_d vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xm2b vg1 vg2 rep_d vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=246.9 ps=267.5
 
 * Source copy of the Ls drop
-* Ls (1.4 nH) loses 2.15 ohm at DC, so the replica at a quarter current needs 8.6 ohm.
-* The head resistance of res_high_po sets the width, so 12 parallel units of about 101 ohm are used.
+* Ls (1.4 nH) loses 2.15 ohm at DC, so the replica at 3/8 of the current needs 5.7 ohm.
+* The head resistance of res_high_po sets the width, so 18 parallel units of about 101 ohm are used.
 xrs1 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrs2 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrs3 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
@@ -29,5 +30,11 @@ xrs9 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrs10 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrs11 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrs12 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrs13 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrs14 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrs15 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrs16 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrs17 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrs18 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 .ends lna_core

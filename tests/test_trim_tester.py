@@ -13,8 +13,8 @@ CASES = ROOT / "tests" / "cases" / "trim"
 TESTER = ROOT / "trim" / "tester.py"
 
 CORNERS = {"tt": ("1.8", "27"), "ss_cold": ("1.7", "-40"), "ff_cold": ("1.9", "-40")}
-FIGURES = ["trim_code", "core_current_ma", "untrimmed_code0_ma", "untrimmed_code15_ma", "trim_vdd", "trim_temp",
-           "trim_rejected", "search_code", "code_difference"]
+FIGURES = ["trim_code", "core_current_ma", "untrimmed_code0_ma", "untrimmed_code15_ma", "untrimmed_k", "trim_vdd",
+           "trim_temp", "trim_rejected", "search_code", "code_difference"]
 
 
 def standin_ma(code, iref_scale=1.0, vdd=1.8, temp=27.0):
@@ -76,9 +76,19 @@ def test_known_code_at_each_reference(tmp_path, iref_scale, code):
     assert values["core_current_ma"] == pytest.approx(standin_ma(code, iref_scale), abs=1e-4)
     assert values["untrimmed_code0_ma"] == pytest.approx(standin_ma(0, iref_scale), abs=1e-4)
     assert values["untrimmed_code15_ma"] == pytest.approx(standin_ma(15, iref_scale), abs=1e-4)
+    assert values["untrimmed_k"] == pytest.approx(1.0, abs=1e-4)
     assert values["trim_vdd"] == pytest.approx(1.8, abs=1e-6)
     assert values["trim_temp"] == pytest.approx(27, abs=1e-3)
     assert [code for code, _ in readings(done.stdout)] == list(range(16))
+
+
+@pytest.mark.parametrize("iref_scale", [0.8, 1.2])
+def test_untrimmed_k_per_unit_of_reference(tmp_path, iref_scale):
+    done = run_tester(tmp_path, iref_scale=iref_scale, top="lna_low.spice")
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert values["untrimmed_k"] == pytest.approx(0.94, abs=1e-4)
+    assert values["untrimmed_code0_ma"] == pytest.approx(0.94 * standin_ma(0, iref_scale), abs=1e-4)
 
 
 def test_reference_defaults_to_nominal(tmp_path):
