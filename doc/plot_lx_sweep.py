@@ -33,7 +33,7 @@ def main(source, target):
     noise_axis.set_ylabel("NF (dB)")
     gain_axis.axvline(2.5, color="gray", linestyle="--")
     lines = gain_axis.get_lines()[:2] + noise_axis.get_lines()
-    gain_axis.legend(lines, [line.get_label() for line in lines], loc="lower left", fontsize=8)
+    gain_axis.legend(lines, [line.get_label() for line in lines], loc="center right", fontsize=8)
     gain_axis.set_title("Interstage coil sweep, tt, schematic")
     figure.tight_layout()
     figure.savefig(target)

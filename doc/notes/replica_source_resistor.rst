@@ -23,3 +23,6 @@ The bank has 12 units (8.4 ohm). The replica source now follows the source of
 M1 within 0.3 mV at tt, ss and ff, and the untrimmed current at code 0 and
 nominal reference is 3.2165 mA (k = 1.005), read from
 ``signoff sim signoff/lna.toml trim --corner tt``.
+
+Since the replica grew to 3/8 of M1 (see the note on the untrimmed current spread) the bank has 18
+of the same units, about 5.6 ohm.

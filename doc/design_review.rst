@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it by hand and reported only faults that they could show. A second review of
+the plan added one more case. The table gives each finding with its failing case, its severity, the
+fix in this design and the row, test or run that covers it. A finding whose part is not built yet is
+open and stands on the pending list of the sign-off.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 1/20 test replica reads the core current with 2 to 4% sigma of Vt mismatch and misses the Ls
+       and Lx DC drop, so the trim cannot land within 4%.
+     - serious
+     - No test replica. The trim reads the vdd_core current, which is the current of Ld and Rd alone.
+     - Rows core_current and core_current_mismatch, judged on the trim bench, which reads vdd_core.
+   * - 2
+     - A 1/80 bias replica gives the untrimmed current k a sigma of 4 to 10%, beyond the DAC reach
+       (k from 0.9375 to 1.083 for a 20% reference error).
+     - serious
+     - The replica M1B and M2B is 3/8 of M1 and M2 in lna_core, copies the Ls drop with 18 parallel
+       res_high_po units and centres k near 1.01. See case S1 below for the size.
+     - Rows core_current_mismatch, untrimmed_k_mismatch and untrimmed_k_process. The trim bench prints
+       the untrimmed current at codes 0 and 15 and k.
+   * - 3
+     - Settling to 2% of current needs about 6.2 time constants, and Rg sized from Cgs alone but loaded
+       by Cin gives microseconds.
+     - serious
+     - Rg (5 kohm) connects at the junction of Cin and Lg. A hold-off keeps vg1 low until vg2 is up.
+     - Row settle at every corner. The crossing run at fast, hot and low supply is not done yet and is
+       listed as pending.
+   * - 4
+     - The gain budget did not close, the load alone gave about 33 dB, and IIP3 failed.
+     - serious
+     - Rd (300 ohm, res_high_po) across Ld sets about 15 dB of S21. The follower runs at 7 mA.
+     - Row s21 at every corner. The IIP3 half is open until the linearity bench is built.
+   * - 5
+     - model_s21 compared the model with its own fit, and the IIP3 power was read 6 dB high.
+     - serious
+     - Every bench defines x as the source voltage, S21 as 2 v(rfout) / x and the input power as
+       x^2 / (8 x 50 ohm).
+     - Open. The linearity bench and the model are not built yet (pending rows iip3 and model_s21).
+   * - 6
+     - reset restores the deck's .temp and alterparam survives reset, so a trim loop that sets them once
+       measures the corners at the wrong temperature and supply.
+     - serious
+     - benches/trim_search.inc sets 27 C after every reset and restores the corner's temperature and
+       supply. Every deck prints meas_vdd and meas_temp.
+     - Test of the equal code from the procedure and the include at tt, ss_cold and ff_cold, and row
+       trim_agreement at the same corners.
+   * - 7
+     - An open test pin or a part out of range at code 15 was reported as trimmed.
+     - minor
+     - The production procedure rejects an open pin and a saturated search.
+     - Tests of the trim procedure (open pin, saturated search, tie, garbled reading).
+   * - 8
+     - The replica current returned through Ls, so the core current had two values.
+     - minor
+     - Moot after finding 1. The core current is the vdd_core current.
+     - Trim bench, which reads the vdd_core supply.
+   * - 9
+     - iref had no path in power-down, so the operating point did not converge.
+     - minor
+     - An nfet parks iref at vss when pd is high.
+     - Bench power_up, which starts from a converged operating point with pd high and prints the
+       power-down current.
+   * - 10
+     - The linearity sweep could exceed the run limit.
+     - minor
+     - The fast Rg node of finding 3 and one staircase transient of 6 to 8 levels.
+     - Open until the linearity bench is built.
+   * - S1
+     - By hand calculation a replica of 1/10 of M1 gives about 2.1% sigma of k before the DAC and
+       mirror add theirs, so the trim can run out of range at a reference 20% low.
+     - serious
+     - The replica is 3/8 of M1. The pfet mirror uses 4 um by 2 um fingers, against 2 um by 0.5 um,
+       which alone gave 2% sigma. The bias takes about 1.7 mA.
+     - Row untrimmed_k_mismatch (sigma over mean of 30 samples at most 1/60, so 3 sigma within 5%) and
+       the design run make mismatch-split.
+
+The case S1 held for the plan, and for the first cut as well. With the replica at 1/4 of M1 and the
+mirror at 2 um by 0.5 um, `make mismatch-split` over 60 seeds gave 1.45% sigma for M1 against M1B,
+1.83% for the mirror and 0.36% for the DAC, so 2.37% for k and 7.1% at 3 sigma. After the fix the same
+run gives 1.25%, 0.60% and 0.35%, so 1.34% for k, and the 30 samples of row untrimmed_k_mismatch give
+1.27% (`signoff sim signoff/lna.toml trim --corner tt`).
