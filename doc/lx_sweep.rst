@@ -55,7 +55,7 @@ from 2.5 to 3 nH they move by less than 0.02 dB. The input match moves much fast
 cascode node reflects through the Miller capacitance of M1 into the input. S11 loses 1.5 dB from 2.5
 to 3 nH and crosses the -7 dB limit of the specification between 4 and 5 nH. Lx = 2.5 nH therefore takes
 the gain and noise figure within 0.02 dB of their optima and keeps S11 near -12 dB at tt, which
-leaves margin for ff_cold, where the match is worst (-10.0 dB in the last full sign-off run).
+leaves margin for ff_cold, where the match is worst (-9.97 dB in the full `signoff run` of `make test`).
 
 The reference paper "Analysis and design of a V-band low-noise amplifier in 90 nm CMOS for 60 GHz
 applications", section 2.3, finds the same shape: gain rises a little with the interstage inductor and
