@@ -30,7 +30,7 @@ lx-sweep:
 	mkdir -p build/lx_sweep
 	printf '%s\n' '* tt' '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' \
 	  '.include ../../ip/coil.spice' '.temp 27' > build/lx_sweep/header.spice
-	printf '%s\n' 'set num_threads=1' 'set ngbehavior=hsa' 'set ng_nomodcheck' > build/lx_sweep/.spiceinit
+	cp benches/design/spiceinit build/lx_sweep/.spiceinit
 	cd build/lx_sweep && ngspice -b ../../benches/design/lx_sweep.sp | tee lx_sweep.log
 	cp build/lx_sweep/lx_sweep.csv doc/lx_sweep.csv
 	$(PYTHON) doc/plot_lx_sweep.py build/lx_sweep/lx_sweep.csv doc/lx_sweep.png

@@ -85,7 +85,7 @@ Findings
        mirror add theirs, so the trim can run out of range at a reference 20% low.
      - serious
      - The replica is 3/8 of M1. The pfet mirror uses 4 um by 2 um fingers, against 2 um by 0.5 um,
-       which alone gave 2% sigma. The bias takes about 1.7 mA.
+       which alone gave 1.8% sigma. The bias takes about 1.7 mA.
      - Row untrimmed_k_mismatch (sigma over mean of 30 samples at most 1/60, so 3 sigma within 5%) and
        the design run make mismatch-split.
 

@@ -143,10 +143,9 @@ xrx vdd pcas_top vss sky130_fd_pr__res_high_po w=1 l=47 $ 15.6 kohm, 0.33 V at 2
 xrep pcas pcas pcas_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ cascode finger density
 
 * Take the DAC current
-* Fingers of 4 by 2 um hold the mirror ratio to about 0.6% sigma at tt_mm, against 2% at
-* 2 by 0.5 um, which alone would spend the 5% budget for the untrimmed current. The width
-* keeps the DAC drains near 0.35 V at ss_cold, where the Vsg of 1 um wide fingers would take
-* them below 0.3 V.
+* Fingers of 4 by 2 um hold the mirror ratio to about 0.6% sigma at tt_mm, against 1.8% at
+* 2 by 0.5 um, which alone would spend most of the 5% budget for the untrimmed current.
+* The longer fingers raise Vsg, so the DAC drains sit near 0.36 V at ss_cold.
 xpm_in src_in pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ about 5 uA per finger once trimmed
 xpc_in pmir pcas src_in vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ cascode, L=0.15 for its lower Vth
 

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from trim.procedure import CODES, GarbledReadings, RejectedPart, choose_code  # noqa: E402
+from trim.procedure import CODES, TARGET, GarbledReadings, RejectedPart, choose_code  # noqa: E402
 
 LIBRARY = "/usr/local/lib/libngspice.so"
 BENCH = ROOT / "benches" / "lna_bench.inc"
@@ -25,9 +25,8 @@ TOP = ROOT / "ip" / "lna.spice"
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 
-# Untrimmed k is the code-0 current over 0.80 of 4 mA, per unit of reference
+# Untrimmed k is the code-0 current over 0.80 of the target, per unit of reference
 CODE0_RATIO = 0.80
-NOMINAL_CORE = 4e-3
 SETTINGS = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
 PORTS = ["Vpd pd 0 0", "Rsource rfin 0 50", "Rload rfout 0 50"]
 
@@ -267,7 +266,7 @@ def trim(session, deck, run):
             "core_current_ma": held["current"] * 1e3,
             "untrimmed_code0_ma": readings[0] * 1e3,
             "untrimmed_code15_ma": readings[CODES - 1] * 1e3,
-            "untrimmed_k": readings[0] / (CODE0_RATIO * NOMINAL_CORE * run.iref_scale),
+            "untrimmed_k": readings[0] / (CODE0_RATIO * TARGET * run.iref_scale),
             "trim_vdd": points[code]["vdd"],
             "trim_temp": points[code]["temp"],
             "trim_rejected": 1 if reason else 0}

@@ -42,9 +42,9 @@ Xbias iref trim0 trim1 trim2 trim3 pd vg1_pin vg2 vsf vdd 0 lna_bias
 Vvg1 vg1_pin vg1 0
 Rg vg1 gate_m1 5k
 Cg gate_m1 0 5.7p
-Xm2b vg1 vg2 drain_m1b 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=13.05 pd=81.6 ps=102
-Xm1b drain_m1b vg1 source_m1b 0 sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=163.2 ps=183.6
-Rs source_m1b source_sense 4
+Xm2b vg1 vg2 drain_m1b 0 sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=246.9 ps=267.5
+Xm1b drain_m1b vg1 source_m1b 0 sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=246.9 ps=267.5
+Rs source_m1b source_sense 5.6
 Vm1b source_sense 0 0
 
 * Sense the core current at 1/64 of M1, behind Rg like M1
@@ -71,7 +71,7 @@ echo supply = $vsup
 
 * Sweep the code and the reference current
 echo
-echo ratio_vg1 is against 20.2*iref*(25+code)/31.25 and ratio_dac against iref*(25+code)/31.25
+echo ratio_vg1 is against 30.9*iref*(25+code)/31.25 and ratio_dac against iref*(25+code)/31.25
 echo code iref_uA ivg1_mA ratio_vg1 ratio_dac
 foreach code 0 1 8 15
   let b0 = $code - 2*floor($code/2)
@@ -93,7 +93,7 @@ foreach code 0 1 8 15
     let iref_value = $ir*1e-6
     let ideal_dac = (25 + $code)/31.25*iref_value
     let ivg1 = floor(i(vvg1)*1e7 + 0.5)/1e4
-    let ratio_vg1 = floor(i(vvg1)/(20.2*ideal_dac)*1e4 + 0.5)/1e4
+    let ratio_vg1 = floor(i(vvg1)/(30.9*ideal_dac)*1e4 + 0.5)/1e4
     let ratio_dac = floor(@m.xbias.xpm_in.msky130_fd_pr__pfet_01v8[id]/ideal_dac*1e4 + 0.5)/1e4
     echo $code $ir $&ivg1 $&ratio_vg1 $&ratio_dac
   end
@@ -107,7 +107,7 @@ alter vtrim3 dc = 0
 alter iin dc = 50u
 op
 let ivg1 = i(vvg1)
-let icore = 4*i(vm1b)
+let icore = 8/3*i(vm1b)
 let vg2_offset = v(vg2) - v(vg1)
 let ivsf_branch = @m.xbias.xpm_vsf.msky130_fd_pr__pfet_01v8[id]
 let ivg2_branch = @m.xbias.xpm_vg2.msky130_fd_pr__pfet_01v8[id]

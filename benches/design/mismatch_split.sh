@@ -13,8 +13,7 @@ for seed in $(seq 1 "$samples"); do
   mkdir -p "$folder"
   printf '%s\n' "* tt_mm, seed $seed" ".lib $kit tt_mm" ".temp 27" ".option seed=$seed" > "$folder/header.spice"
   echo ".param vdd=1.8" > "$folder/corner.spice"
-  # The kit's models read W as the total of nf fingers only with ngbehavior=hsa
-  printf '%s\n' "set num_threads=1" "set ngbehavior=hsa" "set ng_nomodcheck" > "$folder/.spiceinit"
+  cp "$root/benches/design/spiceinit" "$folder/.spiceinit"
 done
 
 # Run eight seeds at a time, one thread each

@@ -4,8 +4,9 @@ Design decks without the kit's ngspice settings
 Symptom
 -------
 
-A design deck for the bias mismatch gave 1.24% sigma of the untrimmed current, while the trim bench
-under sign-off gave 1.80% for the same seeds and netlist.
+benches/design/mismatch_split.sp, run for seeds 1 to 40 in folders without a .spiceinit, gave 1.24%
+sigma of the untrimmed current. On the same netlist the row untrimmed_k_mismatch gave 1.80% over
+seeds 1 to 30 (`signoff sim signoff/lna.toml trim --corner tt`).
 
 Cause
 -----
@@ -18,6 +19,7 @@ mismatch.
 Fix
 ---
 
-Every design run writes a .spiceinit with `set ngbehavior=hsa`, `set ng_nomodcheck` and
-`set num_threads=1` into its run folder (the make targets lx-sweep and mismatch-split). With it the
-design deck gives the sign-off figure for each seed exactly.
+Every design run copies benches/design/spiceinit, which sets `ngbehavior=hsa`, `ng_nomodcheck` and
+`num_threads=1`, into its run folder as .spiceinit (the make targets lx-sweep and mismatch-split).
+With it the design deck gives the sign-off figure of each seed exactly (seed 1: untrimmed k 1.01093
+from both).

@@ -4,7 +4,8 @@ Whole-circuit gain read 6 dB low
 Symptom
 -------
 
-The first run of the function bench at tt printed 9.5 dB, while the
+The first run of the function bench at tt
+(`signoff sim signoff/lna.toml function --corner tt`) printed 9.5 dB, while the
 S-parameter bench gave an S21 of 15.5 dB on the same netlist.
 
 Cause
