@@ -2,14 +2,33 @@
 
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
+CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/lna_bias.toml
 BENCHES := s_params noise power_up function trim
+BLOCKS := lna_core lna_bias
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical test unit signoff lx-sweep mismatch-split clean
+.PHONY: all layout layout-png typical test unit signoff lx-sweep crossings mismatch-split clean
 
-all: typical
+all: layout typical
+
+# Drawn blocks, GDS from the Magic scripts
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "== layout of $*"
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
+
+# Pictures of the drawn blocks for the documents, outside CI
+layout-png: layout
+	for block in $(BLOCKS); do \
+	  klayout -zz -r doc/plot_layout.py -rd gds=build/layout/$$block.gds -rd png=doc/$$block.png || exit 1; \
+	done
 
 # Typical corner, every bench, then the table of rows
-typical:
+typical: layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
@@ -22,8 +41,12 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration runs whole, and a failure of one still lets the others run
+signoff: layout
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # Lx sweep at tt, outside CI
 lx-sweep:
@@ -34,6 +57,19 @@ lx-sweep:
 	cd build/lx_sweep && ngspice -b ../../benches/design/lx_sweep.sp | tee lx_sweep.log
 	cp build/lx_sweep/lx_sweep.csv doc/lx_sweep.csv
 	$(PYTHON) doc/plot_lx_sweep.py build/lx_sweep/lx_sweep.csv doc/lx_sweep.png
+
+# Crossings of the corners, outside CI, two runs at a time
+# A run that fails stops the target only after every run, once doc/crossings.rst is written.
+CROSSINGS := ss_cold_plow ss_hot_plow ff_hot_plow ff_hot_phigh ff_cold_phigh
+CROSSING_BENCHES := s_params noise trim power_up function
+crossings:
+	@mkdir -p build/crossings/runs
+	@for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$crossing $$bench; done; done | \
+	  xargs -P 2 -L 1 sh -c 'log=build/crossings/$$0_$$1.log; \
+	    run="signoff sim benches/design/crossings.toml $$1 --corner $$0 -j 1 --out build/crossings/runs/$$0_$$1"; \
+	    echo "== $$1 at $$0"; echo "$$ $$run" > $$log; \
+	    $$run >> $$log 2>&1; echo "exit code $$?" >> $$log'
+	$(PYTHON) benches/design/crossings_table.py benches/design/crossings.toml "$(CROSSING_BENCHES)" build/crossings doc/crossings.rst
 
 # Bias mismatch split at tt_mm, outside CI
 mismatch-split:

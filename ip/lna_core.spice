@@ -17,24 +17,25 @@ xm2b vg1 vg2 rep_d vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.
 
 * Source copy of the Ls drop
 * Ls (1.4 nH) loses 2.15 ohm at DC, so the replica at 3/8 of the current needs 5.7 ohm.
-* The head resistance of res_high_po sets the width, so 18 parallel units of about 101 ohm are used.
-xrs1 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs2 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs3 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs4 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs5 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs6 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs7 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs8 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs9 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs10 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs11 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs12 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs13 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs14 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs15 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs16 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs17 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs18 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* The head resistance of res_high_po sets the width, so 18 parallel units of about 102 ohm are used.
+* At l=0.5 Magic's rules find the body 0.34 um long after the contact ends, so l=0.51.
+xrs1 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs2 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs3 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs4 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs5 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs6 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs7 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs8 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs9 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs10 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs11 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs12 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs13 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs14 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs15 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs16 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs17 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs18 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 .ends lna_core

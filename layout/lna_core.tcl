@@ -1,0 +1,340 @@
+# LNA core layout
+
+set pitch 0.48
+set gap 0.5
+set ring 1.0
+set row_x 3.0
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Interval at distances near and far from an edge, on the side given by sign
+proc band {edge sign near far} {
+    lsort -real [list [expr {$edge + $sign * $near}] [expr {$edge + $sign * $far}]]
+}
+
+proc half {nf} { expr {($nf * $::pitch + 0.29) / 2.0} }
+proc first_finger {nf xc} { expr {$xc - ($nf - 1) * $::pitch / 2.0} }
+proc last_finger {nf xc} { expr {$xc + ($nf - 1) * $::pitch / 2.0} }
+
+# Place a generated nfet group with its diffusion from y0 to y0 + 10
+# cover gives the source and drain metal in percent of the strip, from the bottom (-) or the top (+).
+# The right half of a row is flipped, so odd groups mirror the left half.
+proc nfet {name nf xc y0 flipped cover} {
+    set x [format %.3fum [expr {$xc - [half $nf]}]]
+    set y [format %.3fum [expr {$y0 - 0.44}]]
+    box $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 10 l 0.15 nf $nf guard 0 \
+        viasrc [lindex $cover 0] viadrn [lindex $cover 1]
+    if {$flipped} {
+        select cell $name
+        sideways
+    }
+}
+
+# Contact every finger of a group at one end
+# At l = 0.15 the generator contacts alternate fingers at one end only, so a poly bar with a
+# contact over each finger is drawn at both ends.
+proc gate_end {nf xc y0 sign} {
+    set x1 [expr {[first_finger $nf $xc] - 0.165}]
+    set x2 [expr {[last_finger $nf $xc] + 0.165}]
+    set edge [expr {$sign > 0 ? $y0 + 10.0 : $y0}]
+    lassign [band $edge $sign 0.11 0.44] p1 p2
+    lassign [band $edge $sign 0.19 0.36] c1 c2
+    rect poly $x1 $p1 $x2 $p2
+    rect locali $x1 $c1 $x2 $c2
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {[first_finger $nf $xc] + $k * $::pitch}]
+        rect pc [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
+        rect mcon [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
+    }
+    lassign [band $edge $sign 0.14 0.50] m1 m2
+    rect metal1 $x1 $m1 $x2 $m2
+}
+
+# Stack one source or drain strip up to its met3 bar
+proc strip_via {x lo hi} {
+    set mid [expr {($lo + $hi) / 2.0}]
+    rect metal1 [expr {$x - 0.145}] $lo [expr {$x + 0.145}] $hi
+    rect metal2 [expr {$x - 0.145}] $lo [expr {$x + 0.145}] $hi
+    rect via1 [expr {$x - 0.13}] [expr {$lo + 0.08}] [expr {$x + 0.13}] [expr {$mid - 0.05}]
+    rect via2 [expr {$x - 0.14}] [expr {$mid + 0.05}] [expr {$x + 0.14}] [expr {$hi - 0.08}]
+}
+
+# Groups
+set fingers(M1) 8
+set fingers(M1B) 3
+set fingers(M2) 4
+set fingers(M2B) 3
+set fingers(dummy) 2
+set nets(M1) {s1 d1}
+set nets(M1B) {rep_s rep_d}
+set nets(M2) {s2 d2}
+set nets(M2B) {rep_d vg1}
+set nets(dummy) {vss vss}
+
+# Source metal low and drain metal high, to keep the met1 of d1 and d2 away from their sources
+set cover(M1) {-60 +40}
+set cover(M2) {-60 +40}
+set cover(M1B) {-45 +55}
+set cover(M2B) {-45 +55}
+set cover(dummy) {100 100}
+
+# Left half of each row, mirrored into the right half
+set half_row(1) {M1 M1B M1 M1B M1 M1B M1 M1B}
+set half_row(2) {M2 M2B M2 M2B M2 M2B M2 M2B}
+
+# met3 bars over each row's diffusion, sources below drains
+set bars(1) {rep_s {0.15 1.40} s1 {1.80 4.60} rep_d {5.20 6.30} d1 {6.90 9.85}}
+set bars(2) {rep_d {0.15 1.40} s2 {1.80 4.60} vg1 {5.20 6.30} d2 {6.90 9.85}}
+
+# Heights from the bottom ring: bank, row 1, tap, row 2
+set bank_lower [expr {$ring + 0.8 + 2.33}]
+set bank_upper [expr {$bank_lower + 4.66 + 0.6}]
+set row_y(1) [expr {$bank_upper + 2.33 + 2.14}]
+set row_y(2) [expr {$row_y(1) + 12.6}]
+set tap [expr {$row_y(1) + 11.62}]
+set ring_top [expr {$row_y(2) + 10.5 + 1.0 + $ring}]
+
+# Extent of some kinds of group in a row
+proc span {row kinds} {
+    set lo 1e9
+    set hi -1e9
+    foreach group $::groups($row) {
+        lassign $group kind nf xc
+        if {$kind in $kinds} {
+            set lo [expr {min($lo, $xc - [half $nf])}]
+            set hi [expr {max($hi, $xc + [half $nf])}]
+        }
+    }
+    return [list $lo $hi]
+}
+
+if {[catch {
+
+drc off
+load lna_core
+
+# Place the rows
+foreach row {1 2} {
+    puts "lna_core: placing row $row"
+    set order [concat dummy $half_row($row) [lreverse $half_row($row)] dummy]
+    set count [llength $order]
+    set x $row_x
+    set groups($row) {}
+    for {set n 0} {$n < $count} {incr n} {
+        set kind [lindex $order $n]
+        set nf $fingers($kind)
+        set xc [expr {$x + [half $nf]}]
+        set flipped [expr {$n >= $count / 2}]
+        nfet row${row}_$n $nf $xc $row_y($row) $flipped $cover($kind)
+        lappend groups($row) [list $kind $nf $xc $flipped]
+        set x [expr {$xc + [half $nf] + $gap}]
+    }
+    set row_end($row) [expr {$x - $gap}]
+}
+
+# Place the source bank, two rows of nine under row 1
+puts "lna_core: placing the source bank"
+set bank_x [expr {($row_x + $row_end(1)) / 2.0}]
+set bank_lo [expr {$bank_x - (8 * 6.21 + 5.73) / 2.0}]
+set bank_hi [expr {$bank_x + (8 * 6.21 + 5.73) / 2.0}]
+foreach {name yc} [list bank_upper $bank_upper bank_lower $bank_lower] {
+    set x [format %.3fum $bank_lo]
+    set y [format %.3fum [expr {$yc - 2.33}]]
+    box $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 $name w 5.73 l 0.51 nx 9 guard 0
+}
+
+load lna_core
+select clear
+
+# Columns beside the rows
+set left_join {1.5 2.3}
+set right_join [list [expr {$row_end(1) + 0.6}] [expr {$row_end(1) + 1.4}]]
+set rep_d_join [list [expr {$row_end(1) + 1.8}] [expr {$row_end(1) + 3.0}]]
+set ring_right [expr {$row_end(1) + 3.2 + $ring}]
+set inner_right [expr {$ring_right - $ring}]
+
+# Contact the gates and stack the strips
+puts "lna_core: strapping the groups"
+foreach row {1 2} {
+    set y0 $row_y($row)
+    foreach group $groups($row) {
+        lassign $group kind nf xc flipped
+        set pair $nets($kind)
+        if {$flipped && $nf % 2} { set pair [lreverse $pair] }
+        gate_end $nf $xc $y0 1
+        gate_end $nf $xc $y0 -1
+        for {set j 0} {$j <= $nf} {incr j} {
+            set x [expr {$xc + ($j - $nf / 2.0) * $pitch}]
+            if {$kind eq "dummy"} {
+                # Tie a dummy's middle strip to its gate bars in li
+                if {$j == 1} {
+                    rect locali [expr {$x - 0.085}] [expr {$y0 - 0.25}] [expr {$x + 0.085}] $y0
+                    rect locali [expr {$x - 0.085}] [expr {$y0 + 10.0}] [expr {$x + 0.085}] [expr {$y0 + 10.25}]
+                }
+                continue
+            }
+            lassign [dict get $bars($row) [lindex $pair [expr {$j % 2}]]] lo hi
+            strip_via $x [expr {$y0 + $lo}] [expr {$y0 + $hi}]
+        }
+    }
+}
+
+# Join row 1's gates, g1 on the inner met2 bus and vg1 on the outer one
+lassign [span 1 M1] m1_lo m1_hi
+lassign [span 1 M1B] m1b_lo m1b_hi
+foreach sign {1 -1} {
+    set edge [expr {$sign > 0 ? $row_y(1) + 10.0 : $row_y(1)}]
+    lassign [band $edge $sign 0.14 0.60] g1_lo g1_hi
+    lassign [band $edge $sign 1.00 1.40] vg1_lo vg1_hi
+    lassign [band $edge $sign 0.19 0.45] g1_via1 g1_via2
+    lassign [band $edge $sign 1.07 1.33] vg1_via1 vg1_via2
+    lassign [band $edge $sign 0.14 1.40] stub_lo stub_hi
+    rect metal2 [lindex $left_join 0] $g1_lo $m1_hi $g1_hi
+    rect metal2 $m1b_lo $vg1_lo [lindex $right_join 1] $vg1_hi
+    foreach group $groups(1) {
+        lassign $group kind nf xc
+        set x1 [first_finger $nf $xc]
+        set x2 [last_finger $nf $xc]
+        if {$kind eq "M1"} {
+            rect via1 $x1 $g1_via1 $x2 $g1_via2
+        } elseif {$kind eq "M1B"} {
+            rect metal1 [expr {$x1 - 0.165}] $stub_lo [expr {$x2 + 0.165}] $stub_hi
+            rect via1 $x1 $vg1_via1 $x2 $vg1_via2
+        }
+    }
+}
+
+# Join row 2's gates, all vg2, with one met1 bar at each end
+# The bars stop short of the dummies, whose generated gate pads are vss.
+lassign [span 2 {M2 M2B}] row2_lo row2_hi
+foreach sign {1 -1} {
+    set edge [expr {$sign > 0 ? $row_y(2) + 10.0 : $row_y(2)}]
+    lassign [band $edge $sign 0.14 0.50] m1 m2
+    rect metal1 $row2_lo $m1 $row2_hi $m2
+    rect metal2 [lindex $left_join 0] $m1 [expr {$row2_lo + 0.8}] $m2
+    rect via1 [expr {$row2_lo + 0.1}] [expr {$m1 + 0.05}] [expr {$row2_lo + 0.7}] [expr {$m2 - 0.05}]
+}
+
+# Draw the met3 bars, with the RF bars and vg1 out to the left edge
+puts "lna_core: drawing the bars and joiners"
+foreach row {1 2} {
+    set y0 $row_y($row)
+    set main [expr {$row == 1 ? "M1" : "M2"}]
+    set copy [expr {$row == 1 ? "M1B" : "M2B"}]
+    foreach {net range} $bars($row) {
+        lassign $range lo hi
+        switch $net {
+            rep_s {
+                lassign [span 1 M1B] x1 x2
+                set x1 [expr {$x1 - 0.3}]
+                set x2 [expr {$x2 + 0.3}]
+            }
+            rep_d {
+                set x1 [expr {[lindex [span $row $copy] 0] - 0.3}]
+                set x2 [lindex $rep_d_join 1]
+            }
+            vg1 {
+                set x1 0
+                set x2 [lindex $right_join 1]
+            }
+            default {
+                set x1 0
+                set x2 [expr {[lindex [span $row $main] 1] + 0.3}]
+            }
+        }
+        rect metal3 $x1 [expr {$y0 + $lo}] $x2 [expr {$y0 + $hi}]
+    }
+}
+
+# Join g1 and vg2 at the left and take them out to the edge
+lassign $left_join j1 j2
+rect metal2 $j1 [expr {$row_y(1) - 0.60}] $j2 [expr {$row_y(1) + 10.60}]
+rect metal2 $j1 [expr {$row_y(2) - 0.50}] $j2 [expr {$row_y(2) + 10.50}]
+foreach row {1 2} {
+    rect metal3 0 [expr {$row_y($row) - 0.60}] $j2 [expr {$row_y($row) + 1.40}]
+    rect via2 $j1 [expr {$row_y($row) - 0.40}] $j2 [expr {$row_y($row) + 1.35}]
+}
+
+# Join vg1 (met2) and rep_d (met3) at the right
+lassign $right_join j1 j2
+rect metal2 $j1 [expr {$row_y(1) - 1.40}] $j2 [expr {$row_y(2) + 6.30}]
+rect via2 $j1 [expr {$row_y(2) + 5.28}] $j2 [expr {$row_y(2) + 6.22}]
+lassign $rep_d_join j1 j2
+rect metal3 $j1 [expr {$row_y(1) + 5.20}] $j2 [expr {$row_y(2) + 1.40}]
+
+# Tie the dummies to the ring at mid row
+foreach row {1 2} {
+    set y0 $row_y($row)
+    foreach n [list 0 [expr {[llength $groups($row)] - 1}]] {
+        lassign [lindex $groups($row) $n] kind nf xc
+        set lo [expr {$n == 0 ? $ring : $xc - [half $nf] + 0.03}]
+        set hi [expr {$n == 0 ? $xc + [half $nf] - 0.03 : $inner_right}]
+        rect metal1 $lo [expr {$y0 + 4.5}] $hi [expr {$y0 + 5.5}]
+    }
+}
+
+# Strap the bank, vss on the outer heads and rep_s on the inner ones
+puts "lna_core: strapping the source bank"
+rect metal1 $ring [expr {$bank_upper + 0.225}] $inner_right [expr {$bank_upper + 2.27}]
+rect metal1 $bank_lo [expr {$bank_lower + 0.225}] $bank_hi [expr {$bank_upper - 0.225}]
+rect metal1 $ring $ring $inner_right [expr {$bank_lower - 0.225}]
+
+# Drop rep_s to the bank under each M1B group
+set middle [expr {($bank_upper + $bank_lower) / 2.0}]
+foreach group $groups(1) {
+    lassign $group kind nf xc
+    if {$kind ne "M1B"} continue
+    rect metal3 [expr {$xc - 0.5}] [expr {$middle - 1.2}] [expr {$xc + 0.5}] [expr {$row_y(1) + 1.40}]
+    rect metal2 [expr {$xc - 0.5}] [expr {$middle - 1.2}] [expr {$xc + 0.5}] [expr {$middle + 1.2}]
+    rect via2 [expr {$xc - 0.4}] [expr {$middle + 0.1}] [expr {$xc + 0.4}] [expr {$middle + 1.1}]
+    rect via1 [expr {$xc - 0.4}] [expr {$middle - 1.1}] [expr {$xc + 0.4}] [expr {$middle - 0.1}]
+}
+
+# Substrate ring, and a tap between the rows
+puts "lna_core: drawing the substrate ring"
+set top [expr {$ring_top - $ring}]
+foreach {x1 y1 x2 y2} [list 0 0 $ring_right $ring 0 $top $ring_right $ring_top \
+                           0 0 $ring $ring_top $inner_right 0 $ring_right $ring_top] {
+    rect psd $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+}
+foreach {layer near far} {psc 0.2 0.37 mcon 0.6 0.77} {
+    set right_near [expr {$ring_right - $near}]
+    set right_far [expr {$ring_right - $far}]
+    set top_near [expr {$ring_top - $near}]
+    set top_far [expr {$ring_top - $far}]
+    rect $layer $near $near $right_near $far
+    rect $layer $near $top_far $right_near $top_near
+    rect $layer $near $near $far $top_near
+    rect $layer $right_far $near $right_near $top_near
+}
+rect psd $ring [expr {$tap - 0.205}] $inner_right [expr {$tap + 0.205}]
+rect locali $ring [expr {$tap - 0.205}] $inner_right [expr {$tap + 0.205}]
+rect psc [expr {$ring + 0.3}] [expr {$tap - 0.085}] [expr {$inner_right - 0.3}] [expr {$tap + 0.085}]
+
+# Label the ports at the left edge
+proc port_label {name layer y} {
+    box 0.5um [format %.3fum $y] 0.5um [format %.3fum $y]
+    label $name c $layer
+}
+foreach {row net} {1 s1 1 d1 2 vg1 2 s2 2 d2} {
+    lassign [dict get $bars($row) $net] lo hi
+    port_label $net metal3 [expr {$row_y($row) + ($lo + $hi) / 2.0}]
+}
+port_label g1 metal3 [expr {$row_y(1) + 0.4}]
+port_label vg2 metal3 [expr {$row_y(2) + 0.4}]
+port_label vss metal1 [expr {$ring_top / 2.0}]
+
+gds write lna_core
+puts "lna_core: wrote lna_core.gds, [format %.2f $ring_right] by [format %.2f $ring_top] um"
+
+} problem]} {
+    puts "lna_core: failed: $problem"
+}
+quit -noprompt
