@@ -1,0 +1,14 @@
+* Noise figure after an AC analysis only
+
+Vsource source 0 dc 0 ac 1
+Rsource source in 50 noisy=0
+Rseries in out 50
+Rload out 0 1e12 noisy=0
+
+.control
+ac lin 17 2.40e9 2.48e9
+.endc
+
+.include ../../../benches/noise_figure.inc
+
+.end
