@@ -42,7 +42,7 @@ xpd_ref iref pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * Mirror into the DAC
 * A unit of four 1 by 4 um fingers (16 um2) holds the code-0 and code-15 ratios to about
 * 0.3% sigma at tt_mm. L=4 also keeps the ratio within about 2% while the DAC drains,
-* which follow vdd minus the pfet Vsg, fall to 0.45 V at ss_cold against 0.72 V on the
+* which follow vdd minus the pfet Vsg, fall to 0.44 V at ss_cold against 0.72 V on the
 * reference diodes.
 
 * Fixed units
@@ -139,28 +139,30 @@ xsw_b3_8 pmir trim3 dac_b3_8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 * pcas_top sits IxRx (about 0.33 V) below vdd and the replica copies the cascode Vsg,
 * so every mirror device runs at a Vsd of IxRx.
 xix pcas iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ about 21 uA from the reference diodes
-xrx vdd pcas_top vss sky130_fd_pr__res_high_po w=1 l=47 $ 15.6 kohm, 0.33 V at 21 uA
-xrep pcas pcas pcas_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ cascode finger density
+xrx vdd pcas_top vss sky130_fd_pr__res_high_po w=1.41 l=66.73 $ 15.6 kohm, 0.33 V at 21 uA
+xrep pcas pcas pcas_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger at the cascode current density
 
 * Take the DAC current
-* Fingers of 4 by 2 um hold the mirror ratio to about 0.6% sigma at tt_mm, against 1.8% at
+* Fingers of 20 by 2 um hold the mirror ratio to about 0.6% sigma at tt_mm, against 1.8% at
 * 2 by 0.5 um, which alone would spend most of the 5% budget for the untrimmed current.
-* The longer fingers raise Vsg, so the DAC drains sit near 0.36 V at ss_cold.
-xpm_in src_in pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ about 5 uA per finger once trimmed
-xpc_in pmir pcas src_in vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ cascode, L=0.15 for its lower Vth
+* Every branch uses the same finger, so the narrow-width threshold cancels in the ratios,
+* and the wide fingers keep the extracted netlist short. The long fingers raise Vsg, so the
+* DAC drains sit near 0.44 V at ss_cold.
+xpm_in src_in pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ about 25 uA per finger once trimmed
+xpc_in pmir pcas src_in vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, L=0.15 for its lower Vth
 
 * Drive vg1
-xpm_vg1 src_vg1 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1236 l=2 nf=309 ad=179.8 as=179.8 pd=1329.9 ps=1329.9 $ 309 fingers against 10 centre k near 1.01
-xpc_vg1 vg1 pcas src_vg1 vdd sky130_fd_pr__pfet_01v8 w=618 l=0.15 nf=309 ad=89.9 as=89.9 pd=709.9 ps=709.9 $ cascode, same finger density
+xpm_vg1 src_vg1 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1240 l=2 nf=62 ad=179.8 as=185.6 pd=1258 ps=1298.6 $ 62 fingers against 2 centre k near 1.02
+xpc_vg1 vg1 pcas src_vg1 vdd sky130_fd_pr__pfet_01v8 w=620 l=0.15 nf=31 ad=92.8 as=92.8 pd=649.3 ps=649.3 $ cascode, same current density
 
 * Drive vsf
-xpm_vsf src_vsf pmir vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=2 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ 28 fingers, 140 uA
-xpc_vsf vsf pcas src_vsf vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=28 ad=8.12 as=8.7 pd=64.12 ps=68.7 $ cascode, same finger density
-xsf_diode vsf vsf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/50 of the follower sink, 70 uA/um
+xpm_vsf src_vsf pmir vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3 $ 6 fingers, 150 uA
+xpc_vsf vsf pcas src_vsf vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ cascode, same current density
+xsf_diode vsf vsf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/50 of the follower sink, 75 uA/um
 
 * Generate vg2
 * No cascode on this branch because vg2 comes within 0.45 V of vdd at ss_cold.
-xpm_vg2 vg2 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 $ 25 fingers, 125 uA
+xpm_vg2 vg2 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7 $ 5 fingers, 125 uA
 xr2 vg2 vg2_base vss sky130_fd_pr__res_high_po w=1.41 l=13.8 $ 3.3 kohm, 0.42 V at 125 uA
 xg2_diode vg2_base vg2_base vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 6.25 uA/um and 10 um fingers as M1
 
@@ -174,8 +176,8 @@ xpd_vsf vsf pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * Hold vg1 at vss until vg2 is up
 * M2B cannot sink current while vg2 is low, so a free vg1 runs up towards vdd, overcharges
 * the M1 gate and the core current overshoots several times over.
-xdet_load vg2_low pmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one mirror finger, 5 uA
-xdet vg2_low vg2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ takes 5 uA at vg2 of about 0.85 V
+xdet_load vg2_low pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one mirror finger, 25 uA
+xdet vg2_low vg2 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ takes 25 uA at vg2 of about 0.85 V
 xdet_pd vg2_low pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up only
 xhold_vg1 vg1 vg2_low vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ holds 1.5 mA below 0.1 V
 
