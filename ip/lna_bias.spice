@@ -140,7 +140,7 @@ xsw_b3_8 pmir trim3 dac_b3_8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 * so every mirror device runs at a Vsd of IxRx.
 xix pcas iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ about 21 uA from the reference diodes
 xrx vdd pcas_top vss sky130_fd_pr__res_high_po w=1.41 l=66.73 $ 15.6 kohm, 0.33 V at 21 uA
-xrep pcas pcas pcas_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger at the cascode current density
+xrep pcas pcas pcas_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger at the cascode current density
 
 * Take the DAC current
 * Fingers of 20 by 2 um hold the mirror ratio to about 0.6% sigma at tt_mm, against 1.8% at
@@ -149,21 +149,25 @@ xrep pcas pcas pcas_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 p
 * and the wide fingers keep the extracted netlist short. The long fingers raise Vsg, so the
 * DAC drains sit near 0.44 V at ss_cold.
 xpm_in src_in pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ about 25 uA per finger once trimmed
-xpc_in pmir pcas src_in vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, L=0.15 for its lower Vth
+* The mirror devices run in triode, so their ratio follows the cascode sources. At L=0.15 the
+* cascodes' DIBL moved those sources apart as the code raised the current, and the DAC steps
+* were 0.85 LSB off at ff_cold. L=0.5 holds the steps within 0.36 LSB at every corner.
+xpc_in pmir pcas src_in vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, L=0.5 against DIBL
 
 * Drive vg1
-xpm_vg1 src_vg1 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1240 l=2 nf=62 ad=179.8 as=185.6 pd=1258 ps=1298.6 $ 62 fingers against 2 centre k near 1.02
-xpc_vg1 vg1 pcas src_vg1 vdd sky130_fd_pr__pfet_01v8 w=620 l=0.15 nf=31 ad=92.8 as=92.8 pd=649.3 ps=649.3 $ cascode, same current density
+xpm_vg1 src_vg1 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1220 l=2 nf=61 ad=176.9 as=182.6 pd=1237.7 ps=1277.7 $ 61 fingers against 2 centre k near 1.01
+xpc_vg1 vg1 pcas src_vg1 vdd sky130_fd_pr__pfet_01v8 w=620 l=0.5 nf=31 ad=92.8 as=92.8 pd=649.3 ps=649.3 $ cascode, same current density
 
 * Drive vsf
 xpm_vsf src_vsf pmir vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3 $ 6 fingers, 150 uA
-xpc_vsf vsf pcas src_vsf vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ cascode, same current density
+xpc_vsf vsf pcas src_vsf vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ cascode, same current density
 xsf_diode vsf vsf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/50 of the follower sink, 75 uA/um
 
 * Generate vg2
 * No cascode on this branch because vg2 comes within 0.45 V of vdd at ss_cold.
 xpm_vg2 vg2 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7 $ 5 fingers, 125 uA
-xr2 vg2 vg2_base vss sky130_fd_pr__res_high_po w=1.41 l=13.8 $ 3.3 kohm, 0.42 V at 125 uA
+* r2 sets d1. At 3.3 kohm M1 came near triode at ff_cold, where its current no longer followed the replica's.
+xr2 vg2 vg2_base vss sky130_fd_pr__res_high_po w=1.41 l=16 $ 3.8 kohm, 0.47 V at 125 uA
 xg2_diode vg2_base vg2_base vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 6.25 uA/um and 10 um fingers as M1
 
 * Clamp in power-down

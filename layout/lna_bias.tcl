@@ -307,7 +307,7 @@ puts "lna_bias: placing the cascode mirror"
 set finger_x 16.0
 set cascode_y 68.0
 set mirror_y 92.0
-set mirror_order [spread {vg2 5 det 1 in 2 vsf 6 vg1 62}]
+set mirror_order [spread {vg2 5 det 1 in 2 vsf 6 vg1 61}]
 set cascode_order [spread {in 1 vsf 3 vg1 31}]
 set mirror_drain {in src_in vg1 src_vg1 vsf src_vsf vg2 vg2 det vg2_low}
 set cascode_drain {in pmir vg1 vg1 vsf vsf}
@@ -325,7 +325,8 @@ foreach group $mirror_order {
     incr position
 }
 
-set cascode [device pfet_01v8 w 20 l 0.15 nf 1 guard 0]
+set cascode_l 0.5
+set cascode [device pfet_01v8 w 20 l $cascode_l nf 1 guard 0]
 set cascode_pitch [expr {($last_x - $finger_x) / [llength $cascode_order]}]
 set cascode_x {}
 set position 0
@@ -333,8 +334,9 @@ foreach group $cascode_order {
     set x [expr {round(($finger_x + ($position + 0.5) * $cascode_pitch) * 20) / 20.0}]
     lappend cascode_x $x $group
     place $cascode $x $cascode_y
-    drop [expr {$x - 0.22}] [expr {$cascode_y + [dict get $cascode_tracks src_$group]}] 1.8
-    drop [expr {$x + 0.22}] [expr {$cascode_y + [dict get $cascode_tracks [dict get $cascode_drain $group]]}] 1.8
+    set contact [expr {$cascode_l / 2.0 + 0.145}]
+    drop [expr {$x - $contact}] [expr {$cascode_y + [dict get $cascode_tracks src_$group]}] 1.8
+    drop [expr {$x + $contact}] [expr {$cascode_y + [dict get $cascode_tracks [dict get $cascode_drain $group]]}] 1.8
     incr position
 }
 
@@ -411,7 +413,7 @@ foreach x {32.5 39.5} {
     fet nfet_01v8 $x $unit_y 5 0.15 1 vss vg1 vg2_low
 }
 
-resistor 45.0 $unit_y 13.8 vg2 vg2_base 1
+resistor 45.0 $unit_y 16 vg2 vg2_base 1
 
 # Power-down switches, diodes and vg2 detector right of the array
 set cursor [expr {$stub_x + 1.0}]
@@ -434,15 +436,15 @@ foreach {w l source drain gate} {
 # Power-down pfets and the cascode replica in a well of their own
 set well_left [expr {$cursor + 0.5}]
 set cursor [expr {$well_left + 2.0}]
-foreach {w source drain gate} {
-    8 pcas_top pcas pcas
-    2 vdd pmir pd_b
-    2 vdd pcas pd_b
-    1 vdd vg2_low pd_b
-    1 vdd pd_b pd
+foreach {w l source drain gate} {
+    8 0.5 pcas_top pcas pcas
+    2 0.15 vdd pmir pd_b
+    2 0.15 vdd pcas pd_b
+    1 0.15 vdd vg2_low pd_b
+    1 0.15 vdd pd_b pd
 } {
     set x [expr {$cursor + $w / 2.0 + 0.8}]
-    fet pfet_01v8 $x $unit_y $w 0.15 1 $source $drain $gate
+    fet pfet_01v8 $x $unit_y $w $l 1 $source $drain $gate
     set cursor [expr {$x + $w / 2.0 + 1.3}]
 }
 set well_right [expr {$cursor + 1.0}]

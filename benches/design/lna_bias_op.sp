@@ -71,7 +71,7 @@ echo supply = $vsup
 
 * Sweep the code and the reference current
 echo
-echo ratio_vg1 is against 30.9*iref*(25+code)/31.25 and ratio_dac against iref*(25+code)/31.25
+echo ratio_vg1 is against 30.5*iref*(25+code)/31.25 and ratio_dac against iref*(25+code)/31.25
 echo code iref_uA ivg1_mA ratio_vg1 ratio_dac
 foreach code 0 1 8 15
   let b0 = $code - 2*floor($code/2)
@@ -93,7 +93,7 @@ foreach code 0 1 8 15
     let iref_value = $ir*1e-6
     let ideal_dac = (25 + $code)/31.25*iref_value
     let ivg1 = floor(i(vvg1)*1e7 + 0.5)/1e4
-    let ratio_vg1 = floor(i(vvg1)/(30.9*ideal_dac)*1e4 + 0.5)/1e4
+    let ratio_vg1 = floor(i(vvg1)/(30.5*ideal_dac)*1e4 + 0.5)/1e4
     let ratio_dac = floor(@m.xbias.xpm_in.msky130_fd_pr__pfet_01v8[id]/ideal_dac*1e4 + 0.5)/1e4
     echo $code $ir $&ivg1 $&ratio_vg1 $&ratio_dac
   end

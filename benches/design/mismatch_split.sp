@@ -22,7 +22,7 @@ let dac = @m.xlna.xbias.xpm_in.msky130_fd_pr__pfet_01v8[id]
 let replica = @m.xlna.xbias.xpm_vg1.msky130_fd_pr__pfet_01v8[id]
 let core = -i(Vcore)
 let dac_ratio = abs(dac) / 40e-6
-let mirror_ratio = abs(replica) / abs(dac) / 30.9
+let mirror_ratio = abs(replica) / abs(dac) / 30.5
 let core_ratio = core / abs(replica) * 3 / 8
 let k = core / 3.2e-3
 echo "split $&dac_ratio $&mirror_ratio $&core_ratio $&k"
