@@ -62,10 +62,11 @@ lx-sweep:
 # A run that fails stops the target only after every run, once doc/crossings.rst is written.
 CROSSINGS := ss_cold_plow ss_hot_plow ff_hot_plow ff_hot_phigh ff_cold_phigh
 CROSSING_BENCHES := s_params noise trim power_up function
+CROSSING_RUNS ?= 2
 crossings:
 	@mkdir -p build/crossings/runs
 	@for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$crossing $$bench; done; done | \
-	  xargs -P 2 -L 1 sh -c 'log=build/crossings/$$0_$$1.log; \
+	  xargs -P $(CROSSING_RUNS) -L 1 sh -c 'log=build/crossings/$$0_$$1.log; \
 	    run="signoff sim benches/design/crossings.toml $$1 --corner $$0 -j 1 --out build/crossings/runs/$$0_$$1"; \
 	    echo "== $$1 at $$0"; echo "$$ $$run" > $$log; \
 	    $$run >> $$log 2>&1; echo "exit code $$?" >> $$log'
