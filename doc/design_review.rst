@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults that they could show. A second review of
-the plan added one more case. The table gives each finding with its failing case, its severity, the
+the plan added case S1. Findings 11 to 13 come from a review of the first whole circuit, and 14 to 20
+from a review of the plan for the layouts and the model. The table gives each finding with its failing case, its severity, the
 fix in this design and the row, test or run that covers it. A finding whose part is not built yet is
 open and stands on the pending list of the sign-off.
 
@@ -38,12 +39,12 @@ Findings
        by Cin gives microseconds.
      - serious
      - Rg (5 kohm) connects at the junction of Cin and Lg. A hold-off keeps vg1 low until vg2 is up.
-     - Row settle at every corner. The crossing run at fast, hot and low supply is not done yet and is
-       listed as pending.
+     - Row settle at every corner, and the crossing runs of `make crossings` (see Crossings of the
+       corners).
    * - 4
      - The gain budget did not close, the load alone gave about 33 dB, and IIP3 failed.
      - serious
-     - Rd (300 ohm, res_high_po) across Ld sets about 15 dB of S21. The follower runs at 7 mA.
+     - Rd (300 ohm, res_high_po) across Ld sets about 15 dB of S21. The follower runs at 7.5 mA.
      - Row s21 at every corner. The IIP3 half is open until the linearity bench is built.
    * - 5
      - model_s21 compared the model with its own fit, and the IIP3 power was read 6 dB high.
@@ -80,6 +81,69 @@ Findings
      - minor
      - The fast Rg node of finding 3 and one staircase transient of 6 to 8 levels.
      - Open until the linearity bench is built.
+   * - 11
+     - The noise bench set its source resistor to temp=16.85, which ngspice 45 turns into a 317 K
+       source, so NF read about 0.2 dB high at every corner.
+     - serious
+     - The source is noiseless and F = 1 + inoise^2 / (4 k 290 K 50 ohm), computed in
+       benches/noise_figure.inc.
+     - tests/test_noise_figure.py (a 50 ohm series resistor gives 3.09 dB at 27 C and 3.49 dB at
+       85 C, and a missing noise plot or vector fails), and rows nf and nf_stretch.
+   * - 12
+     - abs(delta) reaches 0.978 and mu 1.004 at 0.1 GHz at ff_cold, where Cin and Cout reflect almost
+       everything.
+     - minor
+     - None needed, the rows are met. The datasheet will plot K, delta and mu against frequency.
+     - Rows k_min and delta_max on the extracted core and bias. The plot comes with the datasheet.
+   * - 13
+     - The crossings move S21 and NF further than the corners do (13.4 dB and 3.44 dB at ff, 1.7 V,
+       85 C with low passives).
+     - minor
+     - The crossings are run outside CI on the extracted blocks and recorded.
+     - `make crossings` (see Crossings of the corners).
+   * - 14
+     - A linearity sweep on the extracted netlist takes about an hour a corner, and the specification
+       takes a3 from the schematic anyway.
+     - serious
+     - The linearity bench sweeps the schematic netlists and takes .sp S21 from the extracted ones.
+     - Open until the linearity bench is built (pending rows iip3 and model_s21).
+   * - 15
+     - The follower clips near -16 dBm at ss_cold, so a cubic fit that reaches it moves IIP3 by 2 to
+       5 dB with the top level.
+     - serious
+     - The sweep stays 10 dB below the input 1 dB compression point, and the fit carries a bounded
+       fifth-order term.
+     - Open until the linearity bench is built.
+   * - 16
+     - A drawn block alone has no operating point without an ideal bias standing in for its
+       neighbour.
+     - serious
+     - signoff/lna_core.toml and signoff/lna_bias.toml list only their drawn leaf. Their benches
+       include the top cell and the other blocks' schematics and run the trim.
+     - Rows core_s11 (bench core_match) and dac_steps (bench dac).
+   * - 17
+     - The kit's nfet model has no gate resistance and the extraction adds none. Contacted at one
+       end, M1's gate would add 16.7 ohm and raise NF at tt by about 0.7 dB.
+     - serious
+     - Every gate finger of lna_core is contacted at both ends (poly bars drawn by the layout script,
+       because the generator contacts alternate fingers at one end only). The top cell carries the
+       computed 4.2 ohm of M1 and 16.7 ohm of M3 as estimates.
+     - Row nf on the extracted core, which includes the estimates.
+   * - 18
+     - Rx could not be drawn at 1 um, because the res_high_po generator draws only its fixed widths.
+     - minor
+     - Rx is 1.41 um wide and 66.73 um long (15.6 kohm at tt and 27 C, from an ngspice run).
+     - Rows settle and core_current on the extracted bias, LVS of lna_bias.
+   * - 19
+     - model_s21 on one netlist reads under 0.1 dB by construction.
+     - minor
+     - The schematic-fitted model is compared with the extracted transistors.
+     - Open until the model is built. The circuit fault that moves a model figure is pending too.
+   * - 20
+     - M2 and M2B have 32 and 24 fingers, so groups of 8 to 3 did not fit, and s2 had no wire load.
+     - minor
+     - M2B is spread through M2 in groups of 4 to 3. The top cell carries a wire load on s2.
+     - LVS of lna_core, and ip/lna.spice.
    * - S1
      - By hand calculation a replica of 1/10 of M1 gives about 2.1% sigma of k before the DAC and
        mirror add theirs, so the trim can run out of range at a reference 20% low.

@@ -17,29 +17,59 @@ hand-written SPICE subcircuits in ip/, and the benches are plain ngspice decks i
  iref, trim[3:0], pd ──> lna_bias ──> replica M1B, M2B in lna_core ──> vg1, vg2, vsf
 ```
 
-## Results at tt
+## Results
 
-Figures from the schematic with estimated wire loads, at 27 C and 1.8 V, after the production trim.
-Each comes from `signoff sim signoff/lna.toml BENCH --corner tt`, which `make` runs for every bench.
+lna_core and lna_bias are drawn in Magic and simulated from their extracted layouts (capacitance
+only), with the coils, the MIM capacitors, Rg, Rd and the top-level wires from the schematic of the
+top cell. lna_sf is not drawn and is simulated from its schematic. Every figure below comes from one
+`signoff run signoff/lna.toml` over the four corners (`make test` runs it), except the two block rows,
+which come from `signoff run signoff/lna_core.toml` and `signoff run signoff/lna_bias.toml`.
 
-| Row | Specification | tt | Bench |
-|---|---|---|---|
-| S21 at 2.44 GHz, iref 0.8 and 1.2 | at least 11 dB | 15.47 to 15.49 dB | s_params |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -11.95 dB | s_params |
-| Rollett K, 0.1 to 10 GHz | above 1 | 24.4 | s_params |
-| abs(delta), 0.1 to 10 GHz | below 1 | 0.977 | s_params |
-| NF, 2.40 to 2.48 GHz | at most 4.5 dB | 2.85 dB | noise |
-| Core current after trim, iref 0.8 to 1.2 | 3.84 to 4.16 mA | 4.008 to 4.038 mA | trim |
-| Core current after trim, 10 mismatch samples | 3.84 to 4.16 mA | 3.934 to 4.073 mA | trim |
-| Supply current, vdd and vdd_core | at most 13 mA | 12.25 mA | power_up |
-| Settling after pd falls, to 2% | at most 1 us | 497 ns | power_up |
-| Gain, 2.44 GHz tone in transient | at least 11 dB | 15.46 dB | function |
-| IIP3 | at least -12 dBm | not measured | linearity, not built |
-| Model S21 against the transistors | within 0.5 dB | not measured | model, not built |
+| Row | Specification | tt | Worst | Worst at | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz, iref 0.8 and 1.2 | at least 11 dB | 15.32 dB | 15.30 dB | ff_cold | extracted core and bias | s_params |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -13.39 dB | -11.53 dB | ff_cold | extracted core and bias | s_params |
+| Rollett K, 0.1 to 10 GHz | above 1 | 22.9 | 20.3 | ss_cold | extracted core and bias | s_params |
+| abs(delta), 0.1 to 10 GHz | below 1 | 0.978 | 0.979 | ff_cold | extracted core and bias | s_params |
+| NF, 2.40 to 2.48 GHz | at most 4.5 dB | 2.73 dB | 3.18 dB | ss_hot | extracted core and bias | noise |
+| Core current after trim, iref 0.8 to 1.2, 27 C | 3.84 to 4.16 mA | 3.980 to 4.007 mA | 4.035 mA | ss_cold | extracted core and bias | trim |
+| Core current after trim, 10 mismatch samples | 3.84 to 4.16 mA | 3.931 to 4.060 mA | 3.931 mA | tt | extracted core and bias | trim |
+| Supply current, vdd and vdd_core | at most 13 mA | 12.71 mA | | | extracted core and bias | power_up |
+| Settling after pd falls, to 2% | at most 1 us | 522 ns | 584 ns | ss_cold | extracted core and bias | power_up |
+| Gain, 2.44 GHz tone in transient | at least 11 dB | 15.30 dB | 15.29 dB | ff_cold | extracted core and bias | function |
+| S11 of the block row core_s11 | at most -7 dB | | -11.55 dB | ff_cold | extracted core | core_match |
+| DAC step error, row dac_steps | at most 0.5 LSB | 0.29 LSB | 0.31 LSB | ff_cold | extracted bias | dac |
+| IIP3 | at least -12 dBm | not measured | | | | linearity, not built |
+| Model S21 against the transistors | within 0.5 dB | not measured | | | | model, not built |
+
+NF is taken with a noiseless source resistor as F = 1 + inoise^2 / (4 k 290 K 50 ohm), because a
+resistor's own temperature setting gives the wrong noise temperature in ngspice 45.
+
+The stretch rows read S21 15.30 dB (at least 14 dB) and NF 2.73 dB (at most 3.5 dB) at tt. The own
+rows of the bias read an untrimmed k of 1.004 to 1.011 over tt, ss_cold and ff_cold (0.99 to 1.03),
+a mismatch spread of k of 1.28% sigma over 30 samples (at most 1.67%), and equal codes from the
+production procedure and the plain-deck search. The sign-off tool marks every row of
+signoff/lna.toml as met on the schematic, because lna_sf has no layout.
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -40 C) and ff_cold
-(1.9 V, -40 C), with the passives high at the slow corners and low at the fast one. `make test` runs
-all of them.
+(1.9 V, -40 C), with the passives high at the slow corners and low at the fast one. The crossings
+between them are run outside CI with `make crossings` and recorded in doc/crossings.rst.
+
+## Drawn blocks
+
+| Block | Area | Wiring capacitance | Layout |
+|---|---|---|---|
+| lna_core | 2,562 um2 (65.3 um by 39.2 um) | 374 fF | layout/lna_core.tcl, doc/lna_core.png |
+| lna_bias | 32,849 um2 (309.6 um by 106.1 um) | 4,042 fF | layout/lna_bias.tcl, doc/lna_bias.png |
+
+The figures are from `signoff run signoff/lna_core.toml` and `signoff run signoff/lna_bias.toml`.
+Both blocks pass the kit's KLayout DRC deck and Magic's full rules with zero errors and match their
+schematics in LVS. In lna_core the replica M1B is spread through M1 in groups of 8 to 3 about the
+row's centre and M2B through M2 in groups of 4 to 3, with dummies at both ends of each row, and every
+gate finger is contacted at both ends. In lna_bias the 25 reference devices and the 40 DAC units
+form one interleaved nfet array with dummies, and each output of the pfet mirror is spread across
+its array. The kit's nfet model has no gate resistance, so the top cell carries the gate resistance
+of M1 (4.2 ohm) and M3 (16.7 ohm), computed from the drawn fingers, as estimates.
 
 ## Pins
 
@@ -70,24 +100,27 @@ You need these tools on PATH, with the sky130A kit under $PDK_ROOT:
 - `signoff`, the sign-off command of this project. It judges every row of the specification at every
   corner. Only a run whose last line is SIGNOFF PASS is signed off.
 - ngspice 45 with libngspice (/usr/local/lib/libngspice.so).
+- Magic 8.3 (the layout scripts and the extraction), netgen and KLayout (DRC and LVS in sign-off).
 - Python 3 with scikit-rf, NumPy and pytest (matplotlib only for the design plots).
 
 Two commands set up and run everything:
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench at tt and prints its rows |
-| `make test` | runs the unit tests, then `signoff run signoff/lna.toml` at every corner |
+| `make` | draws the layouts, then runs every bench at tt and prints its rows |
+| `make test` | runs the unit tests, draws the layouts, then runs `signoff run` on signoff/lna.toml, signoff/lna_core.toml and signoff/lna_bias.toml |
 
-CI runs .ci/run, which installs the Python packages and calls `make test`. The last `make test`
-ends with SIGNOFF OPEN, because the items in signoff/pending are not built yet: the linearity bench
-and IIP3, the real-number model, the layouts of lna_core and lna_bias, the planted faults, the
-crossing runs and the datasheet. Until they are, this IP is not signed off.
+CI runs .ci/run, which installs the Python packages and calls `make test`. signoff/lna_core.toml and
+signoff/lna_bias.toml end with SIGNOFF PASS. signoff/lna.toml ends with SIGNOFF OPEN, because the
+items in signoff/pending are not built yet: the linearity bench and IIP3, the real-number model, the
+two planted circuit faults and the datasheet. Until they are, this IP is not signed off.
 
 Design runs outside CI:
 
 | Command | What it does |
 |---|---|
+| `make crossings` | runs five benches at the five crossings of the corners (doc/crossings.rst) |
+| `make layout-png` | draws the pictures of the layouts in doc/ |
 | `make lx-sweep` | sweeps Lx from 0 to 15 nH at tt (doc/lx_sweep.rst) |
 | `make mismatch-split` | splits the untrimmed current spread into DAC, mirror and replica over 60 seeds |
 
@@ -95,4 +128,5 @@ Design runs outside CI:
 
 - doc/design_review.rst: findings of the plan's review and what covers each.
 - doc/lx_sweep.rst: the choice of the interstage coil.
+- doc/crossings.rst: the rows at the crossings of the corners.
 - doc/notes/: design failures met on the way, with cause and fix.
