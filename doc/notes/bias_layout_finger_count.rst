@@ -42,6 +42,8 @@ at 0.84 V. The replica is one finger of 8 um. With its old fingers of 2 um its V
 15 mV below that of the wide cascodes, and the mirror devices lost that much of their
 Vsd (operating point of the whole LNA at ss_cold and code 6).
 ``make mismatch-split`` gives 0.61% sigma for the mirror and 1.35% for k.
+The vg1 branch later went to 61 fingers, when longer cascodes raised k (see Trim DAC
+steps compressed at the top codes).
 
 The extracted netlist has 470 devices. The reference and DAC array accounts for 285
 of them, because the 1.25 width ratio needs fingers of 1 um. Wall times at tt, each

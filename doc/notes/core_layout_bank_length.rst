@@ -22,9 +22,7 @@ l = 0.5 um, so the error cannot be removed in the layout alone.
 Fix
 ---
 
-Open. The circuit's units need l of at least 0.51 um. With l = 0.51 um in both the
-circuit and the layout script, on a copy of the tree,
-``signoff run signoff/lna_core.toml --only drc,lvs`` passes DRC and LVS. The body of
-a unit then has 0.56 ohm more resistance (the generator's 319.8 ohm per square,
-over 0.01 um by 5.73 um), about 0.6% of the unit. The layout keeps l = 0.5 um until the circuit
-changes, because the layout must match it.
+The units of the bank are now l = 0.51 um in both the circuit and the layout script,
+and ``signoff run signoff/lna_core.toml`` passes DRC and LVS. The body of a unit has
+0.56 ohm more resistance (the generator's 319.8 ohm per square, over 0.01 um by
+5.73 um), about 0.6% of the unit.
