@@ -138,6 +138,19 @@ def read_log(text, bench, crossing):
     return log
 
 
+def extracted_cells(logs):
+    """Cells whose netlist in the runs is a Magic extraction, from each netlist's first line."""
+    found = set()
+    for log in logs:
+        if not log.run_folder:
+            continue
+        for path in (ROOT / Path(log.run_folder).parent / "netlists").glob("*.spice"):
+            first = path.read_text(errors="replace").split("\n", 1)[0]
+            if first.endswith(", extracted by Magic"):
+                found.add(first.removeprefix("* ").removesuffix(", extracted by Magic"))
+    return sorted(found)
+
+
 def netlist_digest(log):
     """Digest of the netlists that signoff copied for the run, or "" when there are none."""
     folder = ROOT / Path(log.run_folder).parent / "netlists"
@@ -248,6 +261,9 @@ def page(config_path, crossings, logs, specs, problems):
     if schematic:
         cells = ", ".join(schematic[:-1]) + " and " * (len(schematic) > 1) + schematic[-1]
         out.append(f"The figures on this page are from the schematic of {cells}, as the last line of every log says.")
+        if drawn := extracted_cells(logs):
+            out[-1] += (f" The netlists of {', '.join(drawn[:-1]) + ' and ' * (len(drawn) > 1) + drawn[-1]} are "
+                        "the extracted layouts (capacitance only).")
         if "lna_core" in schematic:
             out[-1] += (" Extraction adds capacitance at d1 and d2, so run the crossings again once the drawn "
                         "blocks are in the sign-off configuration.")

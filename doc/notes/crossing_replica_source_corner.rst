@@ -5,17 +5,18 @@ Symptom
 -------
 
 At the crossings that set the kit's resistors and capacitors against the transistors, the own row
-untrimmed_k_process (0.99 to 1.03 at 27 C and 1.8 V) is missed (`make crossings`, figures in the
-crossing tables). The untrimmed k is 0.9869 with ss transistors and low passives, a miss of 0.0031,
-and 1.0549 with ff transistors and high passives, a miss of 0.0249. At the sign-off corners, where
-the passives follow the transistors, it is 1.0226 (ss_cold) and 1.013 (ff_cold). Every row of the
-specification is still met there, because the trim absorbs the shift.
+untrimmed_k_process (0.99 to 1.03 at 27 C and 1.8 V) is missed. On the extracted lna_core and
+lna_bias (`make crossings`, see Crossings of the corners) k is 0.9774 with ss transistors and low
+passives and 1.0443 with ff transistors and high passives. At the sign-off corners, where the
+passives follow the transistors, it is 1.004 to 1.011. Every row of the specification is still met
+at the crossings, because the trim absorbs the shift. The lowest mismatch sample at a reference of
+0.8 trims to 3.909 mA and the highest at 1.2 to 4.074 mA.
 
-The margin left to the trim is thin at the low end. A first crossing run, on an earlier revision of
-lna_bias and lna_core, gave k = 0.9841 at the same crossing, and one of ten mismatch samples at a
-reference of 0.8 ran out of codes: code 15 gave 3.839 mA, 1.05 uA below the 3.84 mA of the row
-core_current_mismatch, and the production procedure rejected the part. On the present revision that
-sample reads 3.848 mA.
+The margin left to the trim is thin. The trim reaches 4 mA within 4% for k from 0.9375 to 1.083 at
+a 20% reference error, and 3 sigma of mismatch is about 4%. A first crossing run on the schematic,
+on an earlier revision of lna_bias and lna_core, gave k = 0.9841 at the low crossing, and one of ten
+mismatch samples at a reference of 0.8 ran out of codes (3.839 mA at code 15, 1.05 uA below the row
+core_current_mismatch).
 
 Cause
 -----
@@ -43,5 +44,6 @@ Fix
 ---
 
 No fix is made in the circuit yet. The replica source copy needs a resistance that does not follow
-the poly corner, as the coil loss it copies does not, and k must then be centred again. Until then
-the crossings are listed as missed in the crossing tables.
+the poly corner, as the coil loss it copies does not, and k must then be centred again. The kit's
+metal resistors follow their own corner by about the same 15%, so they are no cure. The case is
+listed on the pending list of the sign-off until it is mended.
