@@ -115,6 +115,10 @@ signoff/lna_bias.toml end with SIGNOFF PASS. signoff/lna.toml ends with SIGNOFF 
 items in signoff/pending are not built yet: the linearity bench and IIP3, the real-number model, the
 two planted circuit faults and the datasheet. Until they are, this IP is not signed off.
 
+In a fresh clone on 8 cores, .ci/run took 4 min 6 s, of which `make test` took 243 s: the unit tests
+5 s, the layouts a few seconds, signoff/lna.toml 205 s (the trim bench with its 50 mismatch samples
+on the extracted blocks is most of it), and the two block configurations about 30 s together.
+
 Design runs outside CI:
 
 | Command | What it does |
