@@ -183,6 +183,16 @@ proc fet {kind x y w l nf source drain gate} {
     }
 }
 
+# Place single devices left to right from a cursor, each at least least_half wide on its left
+proc fet_row {kind cursor least_half devices} {
+    foreach {w l source drain gate} $devices {
+        set x [expr {$cursor + max($w / 2.0, $least_half) + 0.8}]
+        fet $kind $x $::unit_y $w $l 1 $source $drain $gate
+        set cursor [expr {$x + $w / 2.0 + 1.3}]
+    }
+    return $cursor
+}
+
 # Place an upright resistor and take its ends to their tracks, side by side when split
 proc resistor {x y l top bottom {split 0}} {
     place [device res_high_po_1p41 w 1.41 l $l guard 0] $x $y
@@ -416,8 +426,7 @@ foreach x {32.5 39.5} {
 resistor 45.0 $unit_y 16 vg2 vg2_base 1
 
 # Power-down switches, diodes and vg2 detector right of the array
-set cursor [expr {$stub_x + 1.0}]
-foreach {w l source drain gate} {
+set cursor [fet_row nfet_01v8 [expr {$stub_x + 1.0}] 1.2 {
     4 0.15 vss iref pd
     0.5 0.15 vss pd_b pd
     2 0.15 vss vsf vsf
@@ -427,26 +436,17 @@ foreach {w l source drain gate} {
     2 0.15 vss vg1 pd
     2 0.15 vss vsf pd
     2.1 0.5 vss vg2_low vg2
-} {
-    set x [expr {$cursor + max($w / 2.0, 1.2) + 0.8}]
-    fet nfet_01v8 $x $unit_y $w $l 1 $source $drain $gate
-    set cursor [expr {$x + $w / 2.0 + 1.3}]
-}
+}]
 
 # Power-down pfets and the cascode replica in a well of their own
 set well_left [expr {$cursor + 0.5}]
-set cursor [expr {$well_left + 2.0}]
-foreach {w l source drain gate} {
+set cursor [fet_row pfet_01v8 [expr {$well_left + 2.0}] 0 {
     8 0.5 pcas_top pcas pcas
     2 0.15 vdd pmir pd_b
     2 0.15 vdd pcas pd_b
     1 0.15 vdd vg2_low pd_b
     1 0.15 vdd pd_b pd
-} {
-    set x [expr {$cursor + $w / 2.0 + 0.8}]
-    fet pfet_01v8 $x $unit_y $w $l 1 $source $drain $gate
-    set cursor [expr {$x + $w / 2.0 + 1.3}]
-}
+}]
 set well_right [expr {$cursor + 1.0}]
 rect nwell $well_left [expr {$unit_y - 4.0}] $well_right [expr {$unit_y + 4.0}]
 tap_ring n [expr {$well_left + 0.5}] [expr {$unit_y - 3.5}] [expr {$well_right - 0.5}] [expr {$unit_y + 3.5}]
