@@ -3,11 +3,11 @@
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
 CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/lna_bias.toml
-BENCHES := s_params noise power_up function trim
+BENCHES := s_params noise power_up function trim linearity
 BLOCKS := lna_core lna_bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout layout-png typical test unit signoff lx-sweep crossings mismatch-split clean
+.PHONY: all layout layout-png typical test unit model-check signoff lx-sweep crossings mismatch-split clean
 
 all: layout typical
 
@@ -36,10 +36,22 @@ typical: layout
 	  grep '^row' build/typical_$$bench.log; \
 	done
 
-test: unit signoff
+test: unit model-check signoff
 
 unit:
 	$(PYTHON) -m pytest -v tests
+
+# Model testbench at its defaults, then at a1 = 5.6 and a3 = +3.0
+model-check:
+	@mkdir -p build/model
+	iverilog -g2012 -s lna_tb -o build/model/default.vvp model/lna.sv model/lna_tb.sv
+	iverilog -g2012 -s lna_tb -P lna_tb.A1=5.6 -P lna_tb.A3=+3.0 -o build/model/second.vvp model/lna.sv model/lna_tb.sv
+	@for run in default second; do \
+	  echo "== model testbench, $$run"; \
+	  (cd build/model && vvp -n $$run.vvp > $$run.log 2>&1) || { cat build/model/$$run.log; exit 1; }; \
+	  grep -q '^model check passed' build/model/$$run.log || { cat build/model/$$run.log; exit 1; }; \
+	  grep -v 'finish called' build/model/$$run.log; \
+	done
 
 # Every configuration runs whole, and a failure of one still lets the others run
 signoff: layout

@@ -274,9 +274,9 @@ def trim(session, deck, run):
 
 # Cross-check with the plain-deck search
 
-def search_code(ngspice, deck, folder, environ):
+def run_batch(ngspice, deck, folder, environ, log):
+    """Run one deck in batch mode and return its output; any failure raises."""
     write_spiceinit(folder, environ)
-    log = folder / "trim_search.log"
     try:
         done = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, env=environ, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
@@ -288,15 +288,21 @@ def search_code(ngspice, deck, folder, environ):
             name = signal.Signals(-done.returncode).name
         except ValueError:
             name = f"signal {-done.returncode}"
-        raise TesterError(f"the search deck crashed ngspice ({name}), see {log}")
+        raise TesterError(f"{deck.name} crashed ngspice ({name}), see {log}")
     if done.returncode != 0:
-        raise TesterError(f"the search deck failed with ngspice exit {done.returncode}, see {log}")
+        raise TesterError(f"{deck.name} failed with ngspice exit {done.returncode}, see {log}")
     failed = [line.strip() for line in done.stdout.splitlines() if FAILURE.search(line)]
     if failed:
-        raise TesterError(f"the search deck printed '{failed[0]}', see {log}")
+        raise TesterError(f"{deck.name} printed '{failed[0]}', see {log}")
+    return done.stdout
 
-    codes = re.findall(r"(?m)^\s*trim_code\s*=\s*(\S+)\s*$", done.stdout)
-    rejected = re.findall(r"(?m)^\s*trim_rejected\s*=\s*(\S+)\s*$", done.stdout)
+
+def search_code(ngspice, deck, folder, environ):
+    log = folder / "trim_search.log"
+    output = run_batch(ngspice, deck, folder, environ, log)
+
+    codes = re.findall(r"(?m)^\s*trim_code\s*=\s*(\S+)\s*$", output)
+    rejected = re.findall(r"(?m)^\s*trim_rejected\s*=\s*(\S+)\s*$", output)
     if len(codes) != 1 or len(rejected) != 1:
         raise TesterError(f"the search deck printed {len(codes)} trim_code and {len(rejected)} trim_rejected "
                           f"lines, not one each, see {log}")

@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+# LNA linearity bench
+#
+# The cubic fit leaves out the second-order terms and the memory of the tuned load. A
+# second-order product that the load or the bias network turns back into the band (the
+# 1 MHz difference of a two-tone pair on vg1 and vsf, or 2f on d2) adds to the third-order
+# product of a two-tone test, but a single tone at the fundamental only sees its share in
+# compression. The fit also reads each level after 8 ns, so slow bias shifts (Rg node,
+# follower sink) are not in a1 and a3. The complex fit keeps the AM-PM part of a3 in its
+# size and the phase is printed.
+
+import concurrent.futures
+import json
+import math
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import linearity_fit as fit  # noqa: E402
+from model.run_model import ModelError, run_model  # noqa: E402
+from trim.tester import TesterError, existing_file, read_environment, run_batch  # noqa: E402
+
+BENCH = ROOT / "benches" / "lna_bench.inc"
+SEARCH = ROOT / "benches" / "trim_search.inc"
+TOP = ROOT / "ip" / "lna.spice"
+SCHEMATICS = {"lna_core": ROOT / "ip" / "lna_core.spice",
+              "lna_bias": ROOT / "ip" / "lna_bias.spice",
+              "lna_sf": ROOT / "ip" / "lna_sf.spice"}
+DRAWN = ("lna_core", "lna_bias")
+
+RING_IN_S = 8e-9
+JOBS = 2
+LOADS = ["Rmixer rfout 0 50", "Cmixer rfout 0 0.3p"]
+
+# Two-tone level of the model against its own intercept, so the testbench's formula check holds
+MODEL_TONE_BELOW_IIP3_DB = 30.0
+
+
+class BenchError(Exception):
+    pass
+
+
+# Decks
+
+def deck_text(title, run, cells, lines, control, code=None):
+    includes = [run.header, cells, TOP, BENCH]
+    params = f".param vdd={run.vdd!r} iref_scale={run.iref_scale!r}"
+    if code is not None:
+        params += f" code={code}"
+    return "\n".join([title, *(f'.include "{path}"' for path in includes), "Vpd pd 0 0", *lines,
+                      *control, params, ".end"]) + "\n"
+
+
+def trim_deck(run, cells):
+    return deck_text("* LNA linearity, trim search on the schematic", run, cells,
+                     ["Rsource rfin 0 50", *LOADS], [f'.include "{SEARCH}"'])
+
+
+def sp_deck(run):
+    control = [f'.include "{SEARCH}"', ".control", "op",
+               "let meas_vdd = v(vdd)", "let meas_temp = v(meas_temp)", "print meas_vdd meas_temp",
+               f"sp lin 1 {fit.TONE_HZ!r} {fit.TONE_HZ!r}",
+               "let s21_sp_db = db(s_2_1)", "print s21_sp_db", ".endc"]
+    ports = ["Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
+             "Cmixer rfout 0 0.3p"]
+    return deck_text("* LNA linearity, S21 of the extracted blocks", run, run.netlist, ports, control)
+
+
+def level_deck(run, cells, code, level_dbm):
+    amplitude = fit.amplitude_from_dbm(level_dbm)
+    step = 1.0 / (fit.TONE_HZ * fit.POINTS_PER_PERIOD)
+    stop = RING_IN_S + (fit.PERIODS * fit.POINTS_PER_PERIOD + 2) * step
+    lines = [f"Vsource source 0 dc 0 sin(0 {amplitude!r} {fit.TONE_HZ!r})", "Rsource source rfin 50", *LOADS]
+    control = [".control", "op",
+               "let meas_vdd = v(vdd)", "let meas_temp = v(meas_temp)", "print meas_vdd meas_temp",
+               "save v(rfout) v(source)",
+               # Hold the step at the sample grid, so every level sees the same time points
+               f"tran {step!r} {stop!r} {RING_IN_S!r} {step!r}",
+               "linearize v(rfout) v(source)",
+               "wrdata level.dat v(rfout) v(source)", ".endc"]
+    return deck_text(f"* LNA linearity, {level_dbm:g} dBm", run, cells, lines, control, code)
+
+
+# Runs
+
+def printed(output, name, where):
+    values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", output)
+    if len(values) != 1:
+        raise BenchError(f"{where} printed {len(values)} {name} lines, not one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise BenchError(f"{where} printed a garbled {name}: {values[0]!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{where} printed {name} = {values[0]}")
+    return value
+
+
+def check_conditions(output, run, where):
+    vdd = printed(output, "meas_vdd", where)
+    temp = printed(output, "meas_temp", where)
+    if abs(vdd - run.vdd) > 1e-6 or abs(temp - run.temp) > 0.01:
+        raise BenchError(f"{where} ran at {vdd:g} V and {temp:g} C, not {run.vdd:g} V and {run.temp:g} C")
+
+
+def simulate(folder, name, text, environ):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        return run_batch("ngspice", deck, folder, environ, folder / f"{name}.log")
+    except TesterError as error:
+        raise BenchError(str(error)) from None
+
+
+def trim_code(output, where):
+    code = printed(output, "trim_code", where)
+    if printed(output, "trim_rejected", where) != 0:
+        raise BenchError(f"the trim search of {where} rejected the part")
+    return int(code)
+
+
+def run_level(run, cells, code, level_dbm, environ):
+    folder = run.folder / "levels" / f"{level_dbm:+.3f}"
+    output = simulate(folder, "level", level_deck(run, cells, code, level_dbm), environ)
+    check_conditions(output, run, f"the {level_dbm:g} dBm run")
+    data = fit.read_wrdata(folder / "level.dat")
+    source = fit.fundamental(data[:, 2], data[:, 3])
+    output_tone = fit.fundamental(data[:, 0], data[:, 1])
+    return {"level_dbm": level_dbm, "amplitude": abs(source), "gain": output_tone / source,
+            "fundamental": abs(output_tone)}
+
+
+def run_levels(run, cells, code, levels, environ, pool):
+    jobs = {level: pool.submit(run_level, run, cells, code, level, environ) for level in levels}
+    return {level: job.result() for level, job in jobs.items()}
+
+
+# Schematic with the drawn blocks' wiring
+
+def schematic_cells(run):
+    extracted = run.netlist.read_text()
+    parts = []
+    for name, path in SCHEMATICS.items():
+        text = existing_file(f"the schematic of {name}", str(path)).read_text()
+        if name in DRAWN:
+            body, carried, left_out = fit.annotate(text, extracted, name)
+            print(f"{name}: schematic with {carried * 1e15:.1f} fF of extracted wiring, "
+                  f"{left_out * 1e15:.1f} fF on inner nets left out", flush=True)
+        else:
+            body = fit.subcircuit(text, name) + "\n"
+        parts.append(body)
+    cells = run.folder / "schematic_cells.spice"
+    cells.write_text("* Schematics of the LNA blocks\n\n" + "\n".join(parts))
+    return cells
+
+
+def write_results(run, results, staircase, figures):
+    rows = ["kind,level_dbm,x_amplitude_v,fundamental_v,phase_deg"]
+    for level in sorted(results):
+        result = results[level]
+        kind = "staircase" if level in staircase else "compression"
+        rows.append(f"{kind},{level:.3f},{result['amplitude']:.9g},{result['fundamental']:.9g},"
+                    f"{math.degrees(math.atan2(result['gain'].imag, result['gain'].real)):.6f}")
+    (run.folder / "sweep.csv").write_text("\n".join(rows) + "\n")
+    (run.folder / "fit.json").write_text(json.dumps({"corner": run.corner, **figures}, indent=2) + "\n")
+
+
+def measure(run, environ):
+    start = time.time()
+    cells = schematic_cells(run)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+
+        # Trim the schematic, and take S21 of the extracted blocks after their own trim
+        trim_job = pool.submit(simulate, run.folder / "trim", "trim", trim_deck(run, cells), environ)
+        sp_job = pool.submit(simulate, run.folder / "sp", "sp", sp_deck(run), environ)
+        code = trim_code(trim_job.result(), "the schematic")
+        sp_output = sp_job.result()
+        check_conditions(sp_output, run, "the S21 run")
+        sp_code = trim_code(sp_output, "the extracted blocks")
+        s21_sp = printed(sp_output, "s21_sp_db", "the S21 run")
+        print(f"trim code {code} on the schematic, {sp_code} on the extracted blocks", flush=True)
+
+        # Sweep the first staircase and the compression levels
+        first = fit.staircase_levels(fit.STAIRCASE_TOP_DBM + fit.COMPRESSION_MARGIN_DB)
+        results = run_levels(run, cells, code, sorted(set(first + fit.COMPRESSION_LEVELS_DBM)), environ, pool)
+        first_fit = fit.fit_coefficients([results[level]["amplitude"] for level in first],
+                                         [results[level]["gain"] for level in first])
+        above = [level for level in results if level >= first[-1]]
+        p1db = fit.compression_point(above, [results[level]["gain"] for level in above], first_fit["a1"])
+
+        # Keep the staircase 10 dB under compression
+        staircase = fit.staircase_levels(p1db)
+        missing = [level for level in staircase if level not in results]
+        if missing:
+            print(f"compression at {p1db:.2f} dBm moves the staircase to {staircase}", flush=True)
+            results.update(run_levels(run, cells, code, missing, environ, pool))
+
+    for level in sorted(results):
+        result = results[level]
+        print(f"{level:8.3f} dBm: S21 {fit.s21_db(result['gain']):.4f} dB", flush=True)
+
+    coefficients = fit.fit_coefficients([results[level]["amplitude"] for level in staircase],
+                                        [results[level]["gain"] for level in staircase])
+    if coefficients["fifth_order_share"] > fit.FIFTH_ORDER_LIMIT:
+        raise BenchError(f"the fifth-order term is {coefficients['fifth_order_share']:.3f} of the third at "
+                         f"{staircase[-1]:g} dBm, above {fit.FIFTH_ORDER_LIMIT:g}, so the staircase is not weakly "
+                         f"non-linear")
+
+    # Run the model with the corner's coefficients
+    formula = fit.cubic_iip3_dbm(coefficients["a1"], coefficients["a3"])
+    tone = min(fit.FIRST_LEVEL_DBM, formula - MODEL_TONE_BELOW_IIP3_DB)
+    try:
+        model = run_model(coefficients["a1"], coefficients["a3"], run.folder / "model", tone_dbm=tone)
+    except ModelError as error:
+        raise BenchError(f"the model run failed: {error}") from None
+
+    figures = {"trim_code": code, "sp_trim_code": sp_code,
+               "a1": coefficients["a1"], "a3": coefficients["a3"], "a5": coefficients["a5"],
+               "a3_phase_deg": coefficients["a3_phase_deg"],
+               "fifth_order_share": coefficients["fifth_order_share"],
+               "fit_residual_db": coefficients["residual_db"],
+               "top_level_dbm": staircase[-1], "p1db_dbm": p1db,
+               "iip3_dbm": model["iip3_dbm"], "iip3_formula_dbm": formula, "model_tone_dbm": tone,
+               "s21_sp_db": s21_sp, "s21_model_db": model["s21_db"],
+               "s21_error_db": fit.s21_error_db(model["s21_db"], s21_sp)}
+    write_results(run, results, staircase, figures)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures["cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
+    figures["wall_s"] = time.time() - start
+    return figures
+
+
+def main():
+    try:
+        environ = dict(os.environ)
+        run = read_environment(environ)
+        for path in (BENCH, SEARCH, TOP):
+            existing_file("a bench file", str(path))
+        print(f"linearity: corner {run.corner}, {run.vdd:g} V, {run.temp:g} C", flush=True)
+        figures = measure(run, environ)
+    except (BenchError, TesterError, fit.LinearityError) as error:
+        print(f"linearity failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
