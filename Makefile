@@ -7,7 +7,7 @@ BENCHES := s_params noise power_up function trim linearity
 BLOCKS := lna_core lna_bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout layout-png typical test unit model-check signoff lx-sweep crossings mismatch-split clean
+.PHONY: all layout layout-png typical test unit model-check signoff two-tone datasheet datasheet-plots lx-sweep crossings mismatch-split clean
 
 all: layout typical
 
@@ -59,6 +59,27 @@ signoff: layout
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Datasheet plots and table from the last sign-off runs and the bias sweeps, outside CI
+# make signoff makes the sign-off runs beforehand.
+DATASHEET_CORNERS := tt ss_hot ss_cold ff_cold
+datasheet: datasheet-plots
+	$(PYTHON) doc/datasheet_table.py doc/datasheet_table.rst $(CONFIGS)
+
+datasheet-plots:
+	@mkdir -p build/datasheet
+	@for corner in $(DATASHEET_CORNERS); do \
+	  echo "== bias_sweep at $$corner"; \
+	  signoff sim benches/design/datasheet.toml bias_sweep --corner $$corner -j 1 --out build/datasheet/bias_sweep_$$corner \
+	    > build/datasheet/bias_sweep_$$corner.log 2>&1 || { cat build/datasheet/bias_sweep_$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) doc/plot_datasheet.py
+
+# Two-tone IIP3 on the schematic against the model, outside CI
+CORNER ?= ss_cold
+two-tone:
+	signoff sim $(CONFIG) linearity --corner $(CORNER) --out build/two_tone/$(CORNER)
+	$(PYTHON) benches/design/two_tone.py build/two_tone/$(CORNER)/spec/linearity/$(CORNER)
 
 # Lx sweep at tt, outside CI
 lx-sweep:

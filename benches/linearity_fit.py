@@ -79,16 +79,19 @@ def read_wrdata(path, columns=4):
 
 def fundamental(time, signal, frequency=TONE_HZ, points=POINTS_PER_PERIOD, periods=PERIODS):
     """Complex amplitude at `frequency` over the first whole periods of a uniform grid."""
-    count = points * periods
+    return tone(time, signal, frequency, 1.0 / (frequency * points), points * periods)
+
+
+def tone(time, signal, frequency, step, count):
+    """Complex amplitude at `frequency` over the first `count` samples, `step` apart."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.ndim != 1:
         raise LinearityError("time and signal differ in shape")
     if len(time) < count:
-        raise LinearityError(f"{len(time)} samples, but {periods} periods need {count}")
+        raise LinearityError(f"{len(time)} samples, but the window needs {count}")
     if not (np.all(np.isfinite(time[:count])) and np.all(np.isfinite(signal[:count]))):
         raise LinearityError("the samples hold a value that is not finite")
-    step = 1.0 / (frequency * points)
     spacing = np.diff(time[:count])
     if np.max(np.abs(spacing - step)) > UNIFORM_TOLERANCE * step:
         raise LinearityError(f"the samples are not on a uniform grid of {step * 1e12:.4g} ps")

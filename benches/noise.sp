@@ -33,4 +33,11 @@ noise v(rfout) Vsource lin 17 2.40e9 2.48e9
 
 .include noise_figure.inc
 
+.control
+
+* Write F against frequency for the datasheet plots
+wrdata noise_figure.txt nf_factor
+
+.endc
+
 .end

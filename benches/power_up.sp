@@ -49,6 +49,9 @@ let settle_ns = (settled - pd_edge) * 1e9
 let pd_current_ua = pd_supply * 1e6
 print settle_ns pd_current_ua
 
+* Write the transient for the datasheet plots
+wrdata power_up.txt core v(pd)
+
 .endc
 
 .end

@@ -30,9 +30,12 @@ let s11_band = db(s_1_1)
 meas sp s21_db find s21_band at=2.44e9
 meas sp s11_db max s11_band
 
+* Write the band sweep for the datasheet plots
+let Rbase = 50
+wrs2p lna_band.s2p
+
 * Write the wide sweep for the stability figures
 sp dec 50 0.1e9 10e9
-let Rbase = 50
 wrs2p lna.s2p
 
 .endc

@@ -72,7 +72,7 @@ def test_fundamental_of_a_known_tone(amplitude, phase):
 
 def test_fundamental_refuses_a_short_record():
     time, signal = sampled(0.05, 0.0, periods=fit.PERIODS - 1)
-    with pytest.raises(fit.LinearityError, match="periods need"):
+    with pytest.raises(fit.LinearityError, match="window needs"):
         fit.fundamental(time, signal)
 
 
