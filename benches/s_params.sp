@@ -36,6 +36,7 @@ wrs2p lna_band.s2p
 
 * Write the wide sweep for the stability figures
 sp dec 50 0.1e9 10e9
+let Rbase = 50
 wrs2p lna.s2p
 
 .endc
