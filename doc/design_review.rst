@@ -6,7 +6,7 @@ concrete cases through it by hand and reported only faults that they could show.
 the plan added case S1. Findings 11 to 13 come from a review of the first whole circuit, and 14 to 20
 from a review of the plan for the layouts and the model. The table gives each finding with its failing case, its severity, the
 fix in this design and the row, test or run that covers it. A finding whose part is not built yet is
-open and stands on the pending list of the sign-off.
+open and stands on the pending list of the sign-off. Every finding is now covered.
 
 Findings
 --------
@@ -51,7 +51,10 @@ Findings
      - serious
      - Every bench defines x as the source voltage, S21 as 2 v(rfout) / x and the input power as
        x^2 / (8 x 50 ohm).
-     - Open. The linearity bench and the model are not built yet (pending rows iip3 and model_s21).
+     - Rows iip3 and model_s21 on the linearity bench, which compares the model with .sp on the
+       extracted blocks. tests/test_linearity_fit.py and tests/test_model.py check the fit, the
+       power definition and the intercept on known cubics. The planted fault vsf_mirror_half_width
+       fails model_s21.
    * - 6
      - reset restores the deck's .temp and alterparam survives reset, so a trim loop that sets them once
        measures the corners at the wrong temperature and supply.
@@ -80,7 +83,8 @@ Findings
      - The linearity sweep could exceed the run limit.
      - minor
      - The fast Rg node of finding 3 and one staircase transient of 6 to 8 levels.
-     - Open until the linearity bench is built.
+     - The levels run as separate ngspice runs of 12 ns on the schematic, two at a time. The bench
+       prints its CPU time, about 140 to 165 s a corner in the sign-off run.
    * - 11
      - The noise bench set its source resistor to temp=16.85, which ngspice 45 turns into a 317 K
        source, so NF read about 0.2 dB high at every corner.
@@ -106,14 +110,18 @@ Findings
        takes a3 from the schematic anyway.
      - serious
      - The linearity bench sweeps the schematic netlists and takes .sp S21 from the extracted ones.
-     - Open until the linearity bench is built (pending rows iip3 and model_s21).
+     - Rows iip3 and model_s21. The schematic of the drawn blocks carries one device a finger and
+       their extracted wiring, so the sweep and the extracted blocks agree within 0.05 dB.
    * - 15
      - The follower clips near -16 dBm at ss_cold, so a cubic fit that reaches it moves IIP3 by 2 to
        5 dB with the top level.
      - serious
      - The sweep stays 10 dB below the input 1 dB compression point, and the fit carries a bounded
        fifth-order term.
-     - Open until the linearity bench is built.
+     - Row iip3. The bench finds the compression point from 13 levels up to -4 dBm, keeps the
+       staircase 10 dB under it and refuses a fit whose fifth-order share at the top level passes
+       0.25. A two-tone run on the schematic at ss_cold (make two-tone) reads 0.34 dB under the
+       model.
    * - 16
      - A drawn block alone has no operating point without an ideal bias standing in for its
        neighbour.
@@ -138,7 +146,8 @@ Findings
      - model_s21 on one netlist reads under 0.1 dB by construction.
      - minor
      - The schematic-fitted model is compared with the extracted transistors.
-     - Open until the model is built. The circuit fault that moves a model figure is pending too.
+     - Row model_s21, and the planted fault vsf_mirror_half_width, which changes the bias schematic
+       alone and fails model_s21 (0.60 dB at tt in a hand run of the linearity bench).
    * - 20
      - M2 and M2B have 32 and 24 fingers, so groups of 8 to 3 did not fit, and s2 had no wire load.
      - minor

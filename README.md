@@ -21,9 +21,11 @@ hand-written SPICE subcircuits in ip/, and the benches are plain ngspice decks i
 
 lna_core and lna_bias are drawn in Magic and simulated from their extracted layouts (capacitance
 only), with the coils, the MIM capacitors, Rg, Rd and the top-level wires from the schematic of the
-top cell. lna_sf is not drawn and is simulated from its schematic. Every figure below comes from one
-`signoff run signoff/lna.toml` over the four corners (`make test` runs it), except the two block rows,
-which come from `signoff run signoff/lna_core.toml` and `signoff run signoff/lna_bias.toml`.
+top cell. lna_sf is not drawn and is simulated from its schematic. Every figure below comes from the
+release run of 2026-12-22 on commit c32777c, `signoff run signoff/lna.toml --release` over the four
+corners, except the two block rows, which come from the same run of signoff/lna_core.toml and
+signoff/lna_bias.toml. All three ended with SIGNOFF PASS. doc/datasheet.rst gives every row at every
+corner.
 
 | Row | Specification | tt | Worst | Worst at | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -39,8 +41,8 @@ which come from `signoff run signoff/lna_core.toml` and `signoff run signoff/lna
 | Gain, 2.44 GHz tone in transient | at least 11 dB | 15.30 dB | 15.29 dB | ff_cold | extracted core and bias | function |
 | S11 of the block row core_s11 | at most -7 dB | | -11.55 dB | ff_cold | extracted core | core_match |
 | DAC step error, row dac_steps | at most 0.5 LSB | 0.29 LSB | 0.31 LSB | ff_cold | extracted bias | dac |
-| IIP3 | at least -12 dBm | not measured | | | | linearity, not built |
-| Model S21 against the transistors | within 0.5 dB | not measured | | | | model, not built |
+| IIP3, two-tone run of the model | at least -12 dBm | -3.69 dBm | -5.23 dBm | ss_cold | model, a1 and a3 from the schematic | linearity |
+| Model S21 against .sp on the transistors | at most 0.5 dB | 0.028 dB | 0.047 dB | ss_cold | model against extracted core and bias | linearity |
 
 NF is taken with a noiseless source resistor as F = 1 + inoise^2 / (4 k 290 K 50 ohm), because a
 resistor's own temperature setting gives the wrong noise temperature in ngspice 45.
@@ -54,6 +56,12 @@ signoff/lna.toml as met on the schematic, because lna_sf has no layout.
 The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -40 C) and ff_cold
 (1.9 V, -40 C), with the passives high at the slow corners and low at the fast one. The crossings
 between them are run outside CI with `make crossings` and recorded in doc/crossings.rst.
+
+The linearity bench trims the schematic, sweeps one 2.44 GHz tone in six levels from -40 dBm to
+10 dB under the input 1 dB compression point (-15.0 dBm at tt, -16.8 dBm at ss_cold), fits a1, a3
+and a5 to the fundamental and runs the real-number model (model/lna.sv) in Icarus for a two-tone
+IIP3 and its S21. The schematic of the drawn blocks carries one device a finger and their extracted
+wiring, because the kit's body network is per instance (doc/notes/schematic_body_network.rst).
 
 ## Drawn blocks
 
@@ -101,19 +109,22 @@ You need these tools on PATH, with the sky130A kit under $PDK_ROOT:
   corner. Only a run whose last line is SIGNOFF PASS is signed off.
 - ngspice 45 with libngspice (/usr/local/lib/libngspice.so).
 - Magic 8.3 (the layout scripts and the extraction), netgen and KLayout (DRC and LVS in sign-off).
-- Python 3 with scikit-rf, NumPy and pytest (matplotlib only for the design plots).
+- Icarus Verilog 13 (iverilog and vvp) for the real-number model and its testbench.
+- Python 3 with scikit-rf, NumPy, matplotlib and pytest.
 
 Two commands set up and run everything:
 
 | Command | What it does |
 |---|---|
 | `make` | draws the layouts, then runs every bench at tt and prints its rows |
-| `make test` | runs the unit tests, draws the layouts, then runs `signoff run` on signoff/lna.toml, signoff/lna_core.toml and signoff/lna_bias.toml |
+| `make test` | runs the unit tests and the model testbench, draws the layouts, then runs `signoff run` on signoff/lna.toml, signoff/lna_core.toml and signoff/lna_bias.toml |
 
-CI runs .ci/run, which installs the Python packages and calls `make test`. signoff/lna_core.toml and
-signoff/lna_bias.toml end with SIGNOFF PASS. signoff/lna.toml ends with SIGNOFF OPEN, because the
-items in signoff/pending are not built yet: the linearity bench and IIP3, the real-number model, the
-two planted circuit faults and the datasheet. Until they are, this IP is not signed off.
+CI runs .ci/run, which installs the Python packages and calls `make test`. All three configurations
+end with SIGNOFF PASS, and so do their release runs. Two planted circuit faults in signoff/lna.toml
+are caught there (a half-width vsf mirror device in the bias schematic by model_s21, Rd wired to vss
+by the supply current), and one layout fault in signoff/lna_core.toml by LVS. signoff/pending holds
+one item of the project's own, the untrimmed k at two crossings of the corners, which no row of the
+specification depends on (doc/notes/crossing_replica_source_corner.rst).
 
 In a fresh clone on 8 cores, .ci/run took 4 min 6 s, of which `make test` took 243 s: the unit tests
 5 s, the layouts a few seconds, signoff/lna.toml 205 s (the trim bench with its 50 mismatch samples
@@ -127,9 +138,12 @@ Design runs outside CI:
 | `make layout-png` | draws the pictures of the layouts in doc/ |
 | `make lx-sweep` | sweeps Lx from 0 to 15 nH at tt (doc/lx_sweep.rst) |
 | `make mismatch-split` | splits the untrimmed current spread into DAC, mirror and replica over 60 seeds |
+| `make two-tone` | two-tone IIP3 on the schematic at ss_cold (CORNER=...) against the model's |
+| `make datasheet` | bias sweeps at the four corners, then the datasheet's plots and table |
 
 ## Documents
 
+- doc/datasheet.rst: the user guide, with every row at every corner and the main curves.
 - doc/design_review.rst: findings of the plan's review and what covers each.
 - doc/lx_sweep.rst: the choice of the interstage coil.
 - doc/crossings.rst: the rows at the crossings of the corners.
