@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
 # LNA linearity bench
-#
-# The cubic fit leaves out the second-order terms and the memory of the tuned load. A
-# second-order product that the load or the bias network turns back into the band (the
-# 1 MHz difference of a two-tone pair on vg1 and vsf, or 2f on d2) adds to the third-order
-# product of a two-tone test, but a single tone at the fundamental only sees its share in
-# compression. The fit also reads each level after 8 ns, so slow bias shifts (Rg node,
-# follower sink) are not in a1 and a3. The complex fit keeps the AM-PM part of a3 in its
-# size and the phase is printed.
 
 import concurrent.futures
 import json
@@ -206,6 +198,12 @@ def measure(run, environ):
         result = results[level]
         print(f"{level:8.3f} dBm: S21 {fit.s21_db(result['gain']):.4f} dB", flush=True)
 
+    # Fit the staircase
+    # The cubic leaves out the second-order terms and the memory of the tuned load. A second-order
+    # product that the load or the bias network turns back into the band (the tone spacing on vg1
+    # and vsf, 2f on d2) adds to the third-order product of a two-tone test, but a single tone sees
+    # it only as compression. Each level is read after 8 ns, so slow bias shifts (Rg node, follower
+    # sink) are not in a1 and a3. The complex fit keeps the AM-PM part of a3 in its size.
     coefficients = fit.fit_coefficients([results[level]["amplitude"] for level in staircase],
                                         [results[level]["gain"] for level in staircase])
     if coefficients["fifth_order_share"] > fit.FIFTH_ORDER_LIMIT:
