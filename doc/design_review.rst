@@ -84,7 +84,8 @@ Findings
      - minor
      - The fast Rg node of finding 3 and one staircase transient of 6 to 8 levels.
      - The levels run as separate ngspice runs of 12 ns on the schematic, two at a time. The bench
-       prints its CPU time, about 140 to 165 s a corner in the sign-off run.
+       prints its CPU time, 142 to 145 s a corner in the release run and 208 to 220 s in the CI run
+       of e08ba1e, on a busier machine.
    * - 11
      - The noise bench set its source resistor to temp=16.85, which ngspice 45 turns into a 317 K
        source, so NF read about 0.2 dB high at every corner.

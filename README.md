@@ -126,9 +126,11 @@ by the supply current), and one layout fault in signoff/lna_core.toml by LVS. si
 one item of the project's own, the untrimmed k at two crossings of the corners, which no row of the
 specification depends on (doc/notes/crossing_replica_source_corner.rst).
 
-In a fresh clone on 8 cores, .ci/run took 4 min 6 s, of which `make test` took 243 s: the unit tests
-5 s, the layouts a few seconds, signoff/lna.toml 205 s (the trim bench with its 50 mismatch samples
-on the extracted blocks is most of it), and the two block configurations about 30 s together.
+In a fresh clone of commit e08ba1e on 8 cores, with an empty HOME, .ci/run took 10 min 12 s, of
+which `make test` took 607 s: the unit tests 35 s, the model testbench and the layouts a few seconds,
+signoff/lna.toml about 520 s (387 s of rows, where the trim bench with its mismatch samples and the
+linearity bench at 210 to 220 s of CPU a corner are most of it, and 133 s for the two planted
+faults), and the two block configurations about 50 s together.
 
 Design runs outside CI:
 
