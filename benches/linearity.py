@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import linearity_fit as fit  # noqa: E402
 from model.run_model import ModelError, run_model  # noqa: E402
-from trim.tester import TesterError, existing_file, read_environment, run_batch  # noqa: E402
+from trim import tester  # noqa: E402
+from trim.tester import TesterError, existing_file, read_environment, read_search, run_batch  # noqa: E402
 
 BENCH = ROOT / "benches" / "lna_bench.inc"
 SEARCH = ROOT / "benches" / "trim_search.inc"
@@ -95,10 +96,8 @@ def printed(output, name, where):
 
 
 def check_conditions(output, run, where):
-    vdd = printed(output, "meas_vdd", where)
-    temp = printed(output, "meas_temp", where)
-    if abs(vdd - run.vdd) > 1e-6 or abs(temp - run.temp) > 0.01:
-        raise BenchError(f"{where} ran at {vdd:g} V and {temp:g} C, not {run.vdd:g} V and {run.temp:g} C")
+    point = {"vdd": printed(output, "meas_vdd", where), "temp": printed(output, "meas_temp", where)}
+    tester.check_conditions(point, run.vdd, run.temp, where)
 
 
 def simulate(folder, name, text, environ):
@@ -111,17 +110,17 @@ def simulate(folder, name, text, environ):
         raise BenchError(str(error)) from None
 
 
-def trim_code(output, where):
-    code = printed(output, "trim_code", where)
-    if printed(output, "trim_rejected", where) != 0:
-        raise BenchError(f"the trim search of {where} rejected the part")
-    return int(code)
+def trim_code(output, log):
+    code, rejected = read_search(output, log)
+    if rejected:
+        raise BenchError(f"the trim search in {log} rejected the part")
+    return code
 
 
 def run_level(run, cells, code, level_dbm, environ):
     folder = run.folder / "levels" / f"{level_dbm:+.3f}"
     output = simulate(folder, "level", level_deck(run, cells, code, level_dbm), environ)
-    check_conditions(output, run, f"the {level_dbm:g} dBm run")
+    check_conditions(output, run, f"of the {level_dbm:g} dBm run")
     data = fit.read_wrdata(folder / "level.dat")
     source = fit.fundamental(data[:, 2], data[:, 3])
     output_tone = fit.fundamental(data[:, 0], data[:, 1])
@@ -172,10 +171,10 @@ def measure(run, environ):
         # Trim the schematic, and take S21 of the extracted blocks after their own trim
         trim_job = pool.submit(simulate, run.folder / "trim", "trim", trim_deck(run, cells), environ)
         sp_job = pool.submit(simulate, run.folder / "sp", "sp", sp_deck(run), environ)
-        code = trim_code(trim_job.result(), "the schematic")
+        code = trim_code(trim_job.result(), run.folder / "trim" / "trim.log")
         sp_output = sp_job.result()
-        check_conditions(sp_output, run, "the S21 run")
-        sp_code = trim_code(sp_output, "the extracted blocks")
+        check_conditions(sp_output, run, "of the S21 run")
+        sp_code = trim_code(sp_output, run.folder / "sp" / "sp.log")
         s21_sp = printed(sp_output, "s21_sp_db", "the S21 run")
         print(f"trim code {code} on the schematic, {sp_code} on the extracted blocks", flush=True)
 

@@ -113,6 +113,10 @@ def read_network(path):
     return network
 
 
+def delta_magnitude(s):
+    return np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+
+
 def evaluate(path):
     network = read_network(path)
     frequency = network.f
@@ -131,7 +135,7 @@ def evaluate(path):
     s = network.s[inside]
     band_frequency = frequency[inside]
     k = network.stability[inside]
-    delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+    delta = delta_magnitude(s)
     undefined = ~np.isfinite(k)
     if undefined.any():
         raise StabilityError(f"has S12 S21 equal to zero at {ghz(band_frequency[undefined][0])}, so K is undefined")

@@ -148,7 +148,8 @@ Findings
      - minor
      - The schematic-fitted model is compared with the extracted transistors.
      - Row model_s21, and the planted fault vsf_mirror_half_width, which changes the bias schematic
-       alone and fails model_s21 (0.60 dB at tt in a hand run of the linearity bench).
+       alone and fails model_s21 (0.62 dB at ss_hot, above the limit at three corners, in the
+       faults check of the release run of c32777c).
    * - 20
      - M2 and M2B have 32 and 24 fingers, so groups of 8 to 3 did not fit, and s2 had no wire load.
      - minor

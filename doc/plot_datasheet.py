@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import stability  # noqa: E402
+from benches import linearity_fit  # noqa: E402
 from trim.procedure import CODES, TARGET, WINDOW  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -38,7 +39,6 @@ TRIM_CORNERS = ["tt", "ss_cold", "ff_cold"]
 
 BAND_HZ = (2.40e9, 2.48e9)
 WIDE_HZ = (0.1e9, 10e9)
-SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 FIGURE_INCHES = (6.4, 4.2)
 DPI = 100
@@ -216,10 +216,6 @@ def decibels(values):
 
 # Stability
 
-def delta_magnitude(s):
-    return np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
-
-
 def edwards_mu(s):
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
@@ -229,11 +225,11 @@ def edwards_mu(s):
 # Linearity
 
 def available_dbm(amplitude_v):
-    return 10 * np.log10(np.asarray(amplitude_v) ** 2 / (8 * SOURCE_OHMS) / 1e-3)
+    return np.vectorize(linearity_fit.dbm_from_amplitude, otypes=[float])(amplitude_v)
 
 
 def source_amplitude(level_dbm):
-    return np.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (np.asarray(level_dbm) / 10))
+    return np.vectorize(linearity_fit.amplitude_from_dbm, otypes=[float])(level_dbm)
 
 
 def output_dbm(amplitude_v):
@@ -249,9 +245,8 @@ def third_order(fit, x):
 
 
 def intercept(fit):
-    # The linear term and the third-order product meet where a1 A = (3/4) |a3| A^3
-    amplitude = math.sqrt(4 / 3 * fit["a1"] / abs(fit["a3"]))
-    return float(available_dbm(amplitude)), float(output_dbm(fit["a1"] * amplitude))
+    input_dbm = linearity_fit.cubic_iip3_dbm(fit["a1"], fit["a3"])
+    return input_dbm, float(output_dbm(fit["a1"] * linearity_fit.amplitude_from_dbm(input_dbm)))
 
 
 def construction_lines(fit, levels_dbm):
@@ -485,7 +480,7 @@ def draw_stability(options):
         inside = (network.f >= WIDE_HZ[0] * (1 - 1e-6)) & (network.f <= WIDE_HZ[1] * (1 + 1e-6))
         s = network.s[inside]
         k = network.stability[inside]
-        delta = delta_magnitude(s)
+        delta = stability.delta_magnitude(s)
         mu = edwards_mu(s)
         if not (np.all(np.isfinite(k)) and np.all(np.isfinite(mu))):
             raise PlotError(f"{shown(path)} gives a K or mu that is not finite")

@@ -287,7 +287,16 @@ def test_printed_figure_refuses_garbled_output(output):
 def test_conditions_of_a_run():
     run = SimpleNamespace(vdd=1.7, temp=-40.0)
     linearity.check_conditions("meas_vdd = 1.7\nmeas_temp = -40\n", run, "run")
-    with pytest.raises(linearity.BenchError, match="not 1.7 V"):
+    with pytest.raises(linearity.TesterError, match="not 1.7 V"):
         linearity.check_conditions("meas_vdd = 1.8\nmeas_temp = -40\n", run, "run")
-    with pytest.raises(linearity.BenchError, match="not 1.7 V"):
+    with pytest.raises(linearity.TesterError, match="not 1.7 V"):
         linearity.check_conditions("meas_vdd = 1.7\nmeas_temp = 27\n", run, "run")
+
+
+def test_trim_result_of_a_run():
+    assert linearity.trim_code("trim_code = 6\ntrim_rejected = 0\n", "run") == 6
+    with pytest.raises(linearity.BenchError, match="rejected"):
+        linearity.trim_code("trim_code = 15\ntrim_rejected = 1\n", "run")
+    for garbled in ("trim_code = 16\ntrim_rejected = 0\n", "trim_code = 6\n", "trim_code = x\ntrim_rejected = 0\n"):
+        with pytest.raises(linearity.TesterError):
+            linearity.trim_code(garbled, "run")

@@ -149,7 +149,7 @@ def test_mu_hand_value_with_delta():
     assert plots.edwards_mu(s)[0] == pytest.approx(1.18134, abs=1e-4)
     swapped = np.array([[[0.5, 2], [0.1, 0.6j]]], dtype=complex)
     assert plots.edwards_mu(swapped)[0] == pytest.approx(1.1347, abs=1e-4)
-    assert plots.delta_magnitude(s)[0] == pytest.approx(math.sqrt(0.13), rel=1e-12)
+    assert plots.stability.delta_magnitude(s)[0] == pytest.approx(math.sqrt(0.13), rel=1e-12)
 
 
 def test_mu_above_one_exactly_where_k_and_delta_say_stable():
@@ -157,7 +157,7 @@ def test_mu_above_one_exactly_where_k_and_delta_say_stable():
     rng = np.random.default_rng(7)
     s = (rng.uniform(0, 0.9, (400, 2, 2)) * np.exp(2j * np.pi * rng.uniform(size=(400, 2, 2))))
     s[:, 1, 0] *= 4
-    delta = plots.delta_magnitude(s)
+    delta = plots.stability.delta_magnitude(s)
     k = (1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + delta**2) / (2 * np.abs(s[:, 0, 1] * s[:, 1, 0]))
     mu = plots.edwards_mu(s)
     clear = np.abs(mu - 1) > 1e-6

@@ -299,8 +299,11 @@ def run_batch(ngspice, deck, folder, environ, log):
 
 def search_code(ngspice, deck, folder, environ):
     log = folder / "trim_search.log"
-    output = run_batch(ngspice, deck, folder, environ, log)
+    return read_search(run_batch(ngspice, deck, folder, environ, log), log)
 
+
+def read_search(output, log):
+    """Code and rejection that benches/trim_search.inc printed, each exactly once."""
     codes = re.findall(r"(?m)^\s*trim_code\s*=\s*(\S+)\s*$", output)
     rejected = re.findall(r"(?m)^\s*trim_rejected\s*=\s*(\S+)\s*$", output)
     if len(codes) != 1 or len(rejected) != 1:

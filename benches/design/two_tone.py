@@ -61,13 +61,13 @@ def main(argv=None):
         text, step, count = deck(run, folder / "schematic_cells.spice", int(results["trim_code"]), options.level)
         print(f"two tones at {options.level:g} dBm, {vdd:g} V, {temp:g} C, code {results['trim_code']}", flush=True)
         output = linearity.simulate(folder / "two_tone", "two_tone", text, dict(os.environ))
-        linearity.check_conditions(output, run, "the two-tone run")
+        linearity.check_conditions(output, run, "of the two-tone run")
         data = fit.read_wrdata(folder / "two_tone" / "two_tone.dat", columns=2)
         amplitude = {name: abs(fit.tone(data[:, 0], data[:, 1], frequency, step, count))
                      for name, frequency in (("low", LOW_HZ), ("high", LOW_HZ + SPACING_HZ),
                                              ("low_product", LOW_HZ - SPACING_HZ),
                                              ("high_product", LOW_HZ + 2 * SPACING_HZ))}
-    except (OSError, KeyError, ValueError, linearity.BenchError, fit.LinearityError) as error:
+    except (OSError, KeyError, ValueError, linearity.BenchError, linearity.TesterError, fit.LinearityError) as error:
         print(f"two-tone check failed: {error}", file=sys.stderr)
         return 1
     sides = [options.level + 10 * math.log10(amplitude[tone] / amplitude[product])
