@@ -2,17 +2,21 @@
 
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
-CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/lna_bias.toml
+CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/lna_bias.toml signoff/lna_sf.toml signoff/lna_macro.toml
 BENCHES := s_params noise power_up function trim linearity
-BLOCKS := lna_core lna_bias
+LEAVES := lna_core lna_bias lna_sf
+BLOCKS := $(LEAVES) lna_macro
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout layout-png typical test unit model-check signoff two-tone datasheet datasheet-plots lx-sweep crossings mismatch-split clean
+.PHONY: all layout layout-png wiring current-density typical test unit model-check signoff two-tone datasheet datasheet-plots lx-sweep crossings mismatch-split clean
 
 all: layout typical
 
 # Drawn blocks, GDS from the Magic scripts
 layout: $(BLOCKS:%=build/layout/%.gds)
+
+# The macro reads the leaves' GDS
+build/layout/lna_macro.gds: $(LEAVES:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -27,8 +31,30 @@ layout-png: layout
 	  klayout -zz -r doc/plot_layout.py -rd gds=build/layout/$$block.gds -rd png=doc/$$block.png || exit 1; \
 	done
 
+.PRECIOUS: build/extracted/%.spice
+
+# Macro wiring for each leaf's own configuration, from the extracted macro less the leaf
+wiring: $(LEAVES:%=build/wiring/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds
+	signoff extract signoff/$*.toml $* > build/layout/$*_extract.log 2>&1 || { cat build/layout/$*_extract.log; exit 1; }
+
+build/wiring/%.spice: build/extracted/lna_macro.spice build/extracted/%.spice benches/wiring.py
+	$(PYTHON) benches/wiring.py $* build/extracted/lna_macro.spice build/extracted/$*.spice $@
+
+# Current density of the drawn paths, from the branch currents at every corner
+DENSITY_CORNERS := tt ss_hot ss_cold ff_cold
+current-density: $(BLOCKS:%=build/layout/%.gds)
+	@mkdir -p build/currents
+	@for corner in $(DENSITY_CORNERS); do \
+	  echo "== branch_currents at $$corner"; \
+	  signoff sim benches/design/currents.toml branch_currents --corner $$corner --schematic -j 1 --out build/currents/$$corner \
+	    > build/currents/$$corner.log 2>&1 || { cat build/currents/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) benches/current_density.py build/currents --macro
+
 # Typical corner, every bench, then the table of rows
-typical: layout
+typical: layout wiring
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
@@ -36,7 +62,7 @@ typical: layout
 	  grep '^row' build/typical_$$bench.log; \
 	done
 
-test: unit model-check signoff
+test: unit model-check current-density signoff
 
 unit:
 	$(PYTHON) -m pytest -v tests
@@ -54,7 +80,7 @@ model-check:
 	done
 
 # Every configuration runs whole, and a failure of one still lets the others run
-signoff: layout
+signoff: layout wiring
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

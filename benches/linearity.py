@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import linearity_fit as fit  # noqa: E402
+from benches import wiring  # noqa: E402
 from model.run_model import ModelError, run_model  # noqa: E402
 from trim import tester  # noqa: E402
 from trim.tester import TesterError, existing_file, read_environment, read_search, run_batch  # noqa: E402
@@ -22,10 +23,6 @@ from trim.tester import TesterError, existing_file, read_environment, read_searc
 BENCH = ROOT / "benches" / "lna_bench.inc"
 SEARCH = ROOT / "benches" / "trim_search.inc"
 TOP = ROOT / "ip" / "lna.spice"
-SCHEMATICS = {"lna_core": ROOT / "ip" / "lna_core.spice",
-              "lna_bias": ROOT / "ip" / "lna_bias.spice",
-              "lna_sf": ROOT / "ip" / "lna_sf.spice"}
-DRAWN = ("lna_core", "lna_bias")
 
 RING_IN_S = 8e-9
 JOBS = 2
@@ -133,22 +130,17 @@ def run_levels(run, cells, code, levels, environ, pool):
     return {level: job.result() for level, job in jobs.items()}
 
 
-# Schematic with the drawn blocks' wiring
+# Schematic with the macro's wiring
 
 def schematic_cells(run):
-    extracted = run.netlist.read_text()
-    parts = []
-    for name, path in SCHEMATICS.items():
-        text = existing_file(f"the schematic of {name}", str(path)).read_text()
-        if name in DRAWN:
-            body, carried, left_out = fit.annotate(text, extracted, name)
-            print(f"{name}: schematic with {carried * 1e15:.1f} fF of extracted wiring, "
-                  f"{left_out * 1e15:.1f} fF on inner nets left out", flush=True)
-        else:
-            body = fit.subcircuit(text, name) + "\n"
-        parts.append(body)
+    texts = {name: existing_file(f"the schematic of {name}", str(path)).read_text()
+             for name, path in wiring.SCHEMATICS.items()}
+    hierarchy = wiring.Hierarchy(texts)
+    text, carried, left_out = wiring.wired_schematic(hierarchy, run.netlist.read_text())
+    print(f"{hierarchy.top}: schematic with {carried * 1e15:.1f} fF of extracted wiring, "
+          f"{left_out * 1e15:.1f} fF on nets that the schematic does not name left out", flush=True)
     cells = run.folder / "schematic_cells.spice"
-    cells.write_text("* Schematics of the LNA blocks\n\n" + "\n".join(parts))
+    cells.write_text("* Schematics of the LNA macro\n\n" + text)
     return cells
 
 
@@ -242,7 +234,7 @@ def main():
             existing_file("a bench file", str(path))
         print(f"linearity: corner {run.corner}, {run.vdd:g} V, {run.temp:g} C", flush=True)
         figures = measure(run, environ)
-    except (BenchError, TesterError, fit.LinearityError) as error:
+    except (BenchError, TesterError, fit.LinearityError, wiring.WiringError) as error:
         print(f"linearity failed: {error}", file=sys.stderr, flush=True)
         return 1
     for name, value in figures.items():

@@ -2,7 +2,6 @@
 # LNA linearity measurements
 
 import math
-import re
 
 import numpy as np
 
@@ -192,60 +191,3 @@ def s21_error_db(model_db, transistor_db):
         if not math.isfinite(value):
             raise LinearityError(f"{name} is not finite")
     return abs(model_db - transistor_db)
-
-
-# Wiring of the drawn blocks
-
-SUBCKT = r"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*"
-
-
-def subcircuit(text, name):
-    matches = re.findall(SUBCKT.format(name=re.escape(name)), text)
-    if len(matches) != 1:
-        raise LinearityError(f"{len(matches)} definitions of subcircuit {name}, not one")
-    return matches[0]
-
-
-def schematic_nets(body):
-    """Nets of a schematic subcircuit: its ports and the nodes of its device lines."""
-    lines = [line for line in body.splitlines() if line.strip() and not line.lstrip().startswith("*")]
-    ports = lines[0].split()[2:]
-    nets = {net for net in ports if "=" not in net}
-    for line in lines[1:-1]:
-        fields = line.split("$")[0].split()
-        if fields[0][0].lower() == "x":
-            nets.update(field for field in fields[1:-1] if "=" not in field)
-        elif fields[0][0].lower() in "rc":
-            nets.update(fields[1:3])
-    return nets
-
-
-def annotate(schematic_text, extracted_text, name):
-    """The schematic subcircuit with the extraction's capacitors between its own nets added.
-
-    Capacitors that reach a net the schematic does not name (inner nodes of series
-    switches) are left out and their total returned.
-    """
-    body = subcircuit(schematic_text, name)
-    nets = schematic_nets(body)
-    carried, left_out, added = 0.0, 0.0, []
-    for line in subcircuit(extracted_text, name).splitlines():
-        fields = line.split()
-        if not fields or fields[0][0].lower() != "c":
-            continue
-        if len(fields) != 4:
-            raise LinearityError(f"extracted capacitor line is garbled: {line.strip()!r}")
-        try:
-            value = float(fields[3])
-        except ValueError:
-            raise LinearityError(f"extracted capacitor value is garbled: {line.strip()!r}") from None
-        if not (math.isfinite(value) and value >= 0):
-            raise LinearityError(f"extracted capacitor value is not a positive number: {line.strip()!r}")
-        if fields[1] in nets and fields[2] in nets:
-            added.append(f"cwire_{len(added)} {fields[1]} {fields[2]} {value!r}")
-            carried += value
-        else:
-            left_out += value
-    lines = body.splitlines()
-    text = "\n".join(lines[:-1] + [f"* Wiring of the drawn {name}, read from its extraction"] + added + lines[-1:])
-    return text + "\n", carried, left_out

@@ -1,8 +1,6 @@
 * LNA S-parameters
 
-.include ../ip/lna_core.spice
-.include ../ip/lna_bias.spice
-.include ../ip/lna_sf.spice
+.include ../ip/lna_macro.spice
 .include ../ip/lna.spice
 .include lna_bench.inc
 

@@ -15,11 +15,12 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 # Netlist behind each row's figure
 SOURCES = {
     "iip3": "model, a1 and a3 from the schematic sweep",
-    "model_s21": "model against the extracted core and bias",
+    "model_s21": "model against the extracted macro",
     "core_s11": "extracted core",
     "dac_steps": "extracted bias",
+    "follower_s21": "extracted follower",
 }
-DEFAULT_SOURCE = "extracted core and bias, schematic follower"
+DEFAULT_SOURCE = "extracted macro"
 
 
 class TableError(Exception):

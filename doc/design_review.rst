@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults that they could show. A second review of
-the plan added case S1. Findings 11 to 13 come from a review of the first whole circuit, and 14 to 20
-from a review of the plan for the layouts and the model. The table gives each finding with its failing case, its severity, the
-fix in this design and the row, test or run that covers it. A finding whose part is not built yet is
-open and stands on the pending list of the sign-off. Every finding is now covered.
+the plan added case S1. Findings 11 to 13 come from a review of the first whole circuit, 14 to 20
+from a review of the plan for the layouts and the model, 21 to 27 from a review of the drawn core and
+bias, and 28 to 32 from a review of the plan for the drawn macro. The table gives each finding with
+its failing case, its severity, the fix in this design and the row, test or run that covers it. A
+finding whose part is not built yet is open and stands on the pending list of the sign-off.
+Findings 22, 23, 26 and 27 are open until the views for integration (the model with the macro's
+pins, the noise budget and the power-down figures of the datasheet) are built.
 
 Findings
 --------
@@ -135,9 +138,11 @@ Findings
        end, M1's gate would add 16.7 ohm and raise NF at tt by about 0.7 dB.
      - serious
      - Every gate finger of lna_core is contacted at both ends (poly bars drawn by the layout script,
-       because the generator contacts alternate fingers at one end only). The top cell carries the
-       computed 4.2 ohm of M1 and 16.7 ohm of M3 as estimates.
-     - Row nf on the extracted core, which includes the estimates.
+       because the generator contacts alternate fingers at one end only). The cell lna carries M1's
+       computed gate resistance as an estimate (5.7 ohm since finding 24). M3 has 5 um fingers, and
+       its 7 ohm moves S21 by 0.01 dB and NF by 0.02 dB in a schematic run with and without it.
+     - Row nf on the extracted macro, which includes M1's estimate, and
+       doc/notes/follower_gate_resistance.rst for M3.
    * - 18
      - Rx could not be drawn at 1 um, because the res_high_po generator draws only its fixed widths.
      - minor
@@ -153,8 +158,100 @@ Findings
    * - 20
      - M2 and M2B have 32 and 24 fingers, so groups of 8 to 3 did not fit, and s2 had no wire load.
      - minor
-     - M2B is spread through M2 in groups of 4 to 3. The top cell carries a wire load on s2.
-     - LVS of lna_core, and ip/lna.spice.
+     - M2B is spread through M2 in groups of 4 to 3. s2 is drawn, and its wiring is in the
+       extracted macro.
+     - LVS of lna_core and lna_macro.
+   * - 21
+     - In lna_bias the vdd stub (1.85 mA) and the vg1 stub (1.5 mA) each ran through one via2 cut and
+       one via3 cut, three to four times the kit's limit of about 0.5 mA a cut, and DRC and LVS
+       cannot see it.
+     - serious
+     - Both stubs have arrays of six via2 and six via3 cuts, counted in the layout script from the
+       worst-corner current. An own check compares every drawn path above 0.29 mA with the kit's
+       technology LEF limits at Tj = 90 C.
+     - `make current-density` in `make test` (vdd stub at 65% of its limit, vg1 stub at 52%), and the
+       planted fault vg1_stub_single_cut in signoff/lna_bias.toml.
+   * - 22
+     - With pd high the macro still takes the reference current through iref, and the power-down
+       figure came from the four corners only (35 nA from the supplies at ff, 1.7 V, 85 C).
+     - serious
+     - Open. The datasheet and an own row of the power-down current come with the views for
+       integration.
+     - signoff/pending.
+   * - 23
+     - The model has the ports x, pd and rfout, none of the macro's pins, acts on pd at once and has a
+       flat gain from DC.
+     - serious
+     - Open. The model with the macro's pins comes with the views for integration.
+     - signoff/pending.
+   * - 24
+     - g1 reached M1's 64 fingers through two met2 buses fed from one end, about 2.5 ohm that the
+       extraction drops.
+     - serious
+     - g1 runs on met4 straps over both gate ends, with a via stack at every group. What remains
+       (0.34 ohm) and the 128 poly contacts (1.19 ohm), which the first estimate also left out, join
+       M1's estimate in ip/lna.spice, now 5.7 ohm.
+     - Row nf on the extracted macro. With the old buses and the contacts (7.9 ohm) NF read 3.03 dB
+       at tt and 3.53 dB at ss_hot, and with the straps (5.7 ohm) 2.85 dB and 3.34 dB
+       (`signoff sim signoff/lna.toml noise` at each corner).
+   * - 25
+     - The sign-off marked every row of the LNA "met on the schematic", because lna_sf had no layout,
+       and the capacitors, resistors and wires between the blocks were estimates.
+     - serious
+     - lna_sf and the top cell lna_macro are drawn. signoff/lna.toml lists lna_macro alone, so every
+       row simulates the whole macro extracted.
+     - Every row of signoff/lna.toml, and the configurations signoff/lna_sf.toml (follower_s21) and
+       signoff/lna_macro.toml (macro_s11).
+   * - 26
+     - The noise of this LNA against a peer design on the same coils, without a budget by part.
+     - minor
+     - Open. The noise budget of the extracted macro comes with the views for integration.
+     - signoff/pending.
+   * - 27
+     - S22 and S12 are not given.
+     - minor
+     - Open. The s_params bench and the datasheet give them with the views for integration.
+     - signoff/pending.
+   * - 28
+     - With the macro listed alone, the linearity bench no longer finds lna_core and lna_bias in the
+       flat extraction, and a schematic of the macro has no wiring once the estimates leave the
+       drawn cells.
+     - serious
+     - benches/wiring.py places every capacitor of the flat extraction on the level of the
+       schematic that holds both its nets, and the linearity bench sweeps that schematic. A leaf's
+       own configuration defines the cell macro_wiring on the macro's ports from the extracted
+       macro, less the leaf's own extraction (`make wiring`).
+     - tests/test_wiring.py, rows iip3 and model_s21, and rows core_s11, dac_steps and
+       follower_s21.
+   * - 29
+     - Once Rd is inside the drawn macro, a slip in its schematic alone only breaks LVS, so
+       load_resistor_on_vss would no longer move the supply current.
+     - serious
+     - The patch makes the same slip in ip/lna_macro.spice and layout/lna_macro.tcl, and its build
+       step remakes the macro's GDS.
+     - The planted fault load_resistor_on_vss in signoff/lna.toml (row supply_current).
+   * - 30
+     - 1.5 mA into the replica along its gate wiring, or a replica ground shared with the follower's
+       return, moves the untrimmed current unseen by a capacitance-only extraction.
+     - serious
+     - Rg takes vg1 from M1B's lower gate bus on a met2 wire that carries no current. The replica's
+       source bank returns on its own met4 plate to the ground pin of Ls.
+     - `make current-density`, which prints the IR drop along both sensed references.
+   * - 31
+     - A check that charged every drawn shape with the whole current would fail every correct
+       layout, because each finger strip carries only its share and li1 and licon have no limit.
+     - serious
+     - The check solves the DC current flow of each net on a grid, feeds every finger strip its
+       share by channel width, and compares every metal piece and via array with its limit. It says
+       that li1 and licon are not checked.
+     - tests/test_current_density.py.
+   * - 32
+     - The MIM generator clamps w and l at 30 um without an error, so a 50 um Cin would be drawn at
+       1.8 pF.
+     - serious
+     - Cin, Cout, the vg2 bypass and the vdd_core decoupling are arrays of equal units (25 um, 20 um
+       for Cout), written in the schematic as the same units.
+     - LVS of lna_macro.
    * - S1
      - By hand calculation a replica of 1/10 of M1 gives about 2.1% sigma of k before the DAC and
        mirror add theirs, so the trim can run out of range at a reference 20% low.

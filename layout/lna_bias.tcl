@@ -32,6 +32,29 @@ proc stack {x y from to} {
     }
 }
 
+# Array of cuts, columns by rows, at Magic's cut pitch
+set cut_pitch {via1 {0.26 0.32} via2 {0.28 0.4} via3 {0.32 0.4}}
+
+proc cut_array {cut x y columns rows} {
+    lassign [dict get $::cut_pitch $cut] size pitch
+    set width [expr {$size + ($columns - 1) * $pitch}]
+    set height [expr {$size + ($rows - 1) * $pitch}]
+    patch $cut $x $y $width $height
+    return [list $width $height]
+}
+
+# Worst-corner current of the mirror's stubs in mA, and the average limit a cut at
+# Tj = 90 C from the kit's technology LEF
+set stub_current {vdd 1.87 vg1 1.50}
+set cut_limit {via2 0.48 via3 0.48}
+
+# Two columns of cuts, enough rows for half again the current
+# The margin covers the trim's reach and the replica's mismatch.
+proc stub_rows {net cut} {
+    set cuts [expr {1.5 * [dict get $::stub_current $net] / [dict get $::cut_limit $cut]}]
+    return [expr {int(ceil($cuts / 2.0))}]
+}
+
 # Via1 on a horizontal strip, with the m1 widened to hold it
 proc tie {x1 x2 y} {
     rect m1 [expr {$x1 - 0.03}] [expr {$y - 0.13}] [expr {$x2 + 0.03}] [expr {$y + 0.13}]
@@ -375,13 +398,27 @@ foreach {row net} [list $mirror_y pmir $cascode_y pcas] {
 }
 foreach {net x taps} $stubs {
     set top $track($net)
-    foreach {layer y} $taps {
-        stack $x $y $layer m4
-        set top [expr {max($top, $y)}]
-    }
     set half [expr {$net in {vg1 vdd} ? 0.4 : 0.2}]
-    rect m4 [expr {$x - $half}] [expr {$track($net) - 0.25}] [expr {$x + $half}] [expr {$top + 0.25}]
-    patch via3 $x $track($net) 0.32 0.32
+    if {[dict exists $stub_current $net]} {
+        # Stack arrays from the m2 track to m4 and from m4 to the channel, the tracks widened round them
+        lassign $taps layer y
+        set rows [expr {max([stub_rows $net via2], [stub_rows $net via3])}]
+        cut_array via2 $x $y 2 $rows
+        lassign [cut_array via3 $x $y 2 $rows] width height
+        patch m3 $x $y [expr {$width + 0.2}] [expr {$height + 0.2}]
+        cut_array via3 $x $track($net) 2 $rows
+        patch m3 $x $track($net) [expr {$width + 0.2}] [expr {$height + 0.2}]
+        set top [expr {max($top, $y)}]
+        set overhang [expr {$height / 2.0 + 0.15}]
+    } else {
+        foreach {layer y} $taps {
+            stack $x $y $layer m4
+            set top [expr {max($top, $y)}]
+        }
+        patch via3 $x $track($net) 0.32 0.32
+        set overhang 0.25
+    }
+    rect m4 [expr {$x - $half}] [expr {$track($net) - $overhang}] [expr {$x + $half}] [expr {$top + $overhang}]
     note $net [expr {$x + 0.4}]
 }
 

@@ -194,6 +194,9 @@ foreach sign {1 -1} {
     lassign [band $edge $sign 0.19 0.45] g1_via1 g1_via2
     lassign [band $edge $sign 1.07 1.33] vg1_via1 vg1_via2
     lassign [band $edge $sign 0.14 1.40] stub_lo stub_hi
+    lassign [band $edge $sign 0.16 1.86] pad_lo pad_hi
+    lassign [band $edge $sign 0.20 0.52] cut_lo cut_hi
+    lassign [band $edge $sign 0.26 1.70] up_lo up_hi
     rect metal2 [lindex $left_join 0] $g1_lo $m1_hi $g1_hi
     rect metal2 $m1b_lo $vg1_lo [lindex $right_join 1] $vg1_hi
     foreach group $groups(1) {
@@ -202,12 +205,33 @@ foreach sign {1 -1} {
         set x2 [last_finger $nf $xc]
         if {$kind eq "M1"} {
             rect via1 $x1 $g1_via1 $x2 $g1_via2
+            rect metal3 [expr {$x1 - 0.165}] $pad_lo [expr {$x2 + 0.165}] $pad_hi
+            rect via2 $x1 $cut_lo $x2 $cut_hi
+            rect via3 $x1 $up_lo $x2 $up_hi
         } elseif {$kind eq "M1B"} {
             rect metal1 [expr {$x1 - 0.165}] $stub_lo [expr {$x2 + 0.165}] $stub_hi
             rect via1 $x1 $vg1_via1 $x2 $vg1_via2
         }
     }
 }
+
+# Strap g1 on met4 over both gate ends, joined at the left edge
+# The lower strap keeps 0.4 um from the bank's wide met4 return (met4.5b). The upper strap
+# starts above d1's bar to keep the added gate-drain capacitance small.
+set strap(lower) [list [expr {$row_y(1) - 1.80}] [expr {$row_y(1) + 0.50}]]
+set strap(upper) [list [expr {$row_y(1) + 10.14}] [expr {$row_y(1) + 12.50}]]
+foreach side {lower upper} {
+    lassign $strap($side) lo hi
+    rect metal4 0 $lo [expr {$m1_hi + 0.3}] $hi
+}
+rect metal4 0 [lindex $strap(lower) 0] 2.3 [lindex $strap(upper) 1]
+
+# Take vg1's sense wire from M1B's lower gate bus down to the bottom edge
+# This bus carries only gate current. The replica's 1.5 mA enters at the M2B drain bar.
+set sense {1.2 1.8}
+lassign [band $row_y(1) -1 1.00 1.40] vg1_lo vg1_hi
+rect metal2 [lindex $sense 0] $vg1_lo $m1b_lo $vg1_hi
+rect metal2 [lindex $sense 0] 0 [lindex $sense 1] $vg1_hi
 
 # Join row 2's gates, all vg2, with one met1 bar at each end
 # The bars stop short of the dummies, whose generated gate pads are vss.
@@ -220,7 +244,12 @@ foreach sign {1 -1} {
     rect via1 [expr {$row2_lo + 0.1}] [expr {$m1 + 0.05}] [expr {$row2_lo + 0.7}] [expr {$m2 - 0.05}]
 }
 
-# Draw the met3 bars, with the RF bars and vg1 out to the left edge
+# Take vg2 out to the right edge from the upper bar
+set vg2_exit [list [expr {$row_y(2) + 10.14}] [expr {$row_y(2) + 10.90}]]
+rect metal2 [expr {$row2_hi - 0.8}] [lindex $vg2_exit 0] $ring_right [lindex $vg2_exit 1]
+rect via1 [expr {$row2_hi - 0.7}] [expr {$row_y(2) + 10.19}] [expr {$row2_hi - 0.1}] [expr {$row_y(2) + 10.45}]
+
+# Draw the met3 bars, the RF bars out to the left edge and vg1 to the right
 puts "lna_core: drawing the bars and joiners"
 foreach row {1 2} {
     set y0 $row_y($row)
@@ -239,8 +268,8 @@ foreach row {1 2} {
                 set x2 [lindex $rep_d_join 1]
             }
             vg1 {
-                set x1 0
-                set x2 [lindex $right_join 1]
+                set x1 [expr {[lindex [span $row $copy] 0] - 0.3}]
+                set x2 $ring_right
             }
             default {
                 set x1 0
@@ -251,14 +280,10 @@ foreach row {1 2} {
     }
 }
 
-# Join g1 and vg2 at the left and take them out to the edge
+# Join the met2 buses of g1 and of vg2 at the left
 lassign $left_join j1 j2
 rect metal2 $j1 [expr {$row_y(1) - 0.60}] $j2 [expr {$row_y(1) + 10.60}]
 rect metal2 $j1 [expr {$row_y(2) - 0.50}] $j2 [expr {$row_y(2) + 10.50}]
-foreach row {1 2} {
-    rect metal3 0 [expr {$row_y($row) - 0.60}] $j2 [expr {$row_y($row) + 1.40}]
-    rect via2 $j1 [expr {$row_y($row) - 0.40}] $j2 [expr {$row_y($row) + 1.35}]
-}
 
 # Join vg1 (met2) and rep_d (met3) at the right
 lassign $right_join j1 j2
@@ -278,11 +303,16 @@ foreach row {1 2} {
     }
 }
 
-# Strap the bank, vss on the outer heads and rep_s on the inner ones
+# Strap the bank, rep_s on the inner heads and vss on the outer ones
 puts "lna_core: strapping the source bank"
-rect metal1 $ring [expr {$bank_upper + 0.225}] $inner_right [expr {$bank_upper + 2.27}]
 rect metal1 $bank_lo [expr {$bank_lower + 0.225}] $bank_hi [expr {$bank_upper - 0.225}]
-rect metal1 $ring $ring $inner_right [expr {$bank_lower - 0.225}]
+set outer [list [expr {$bank_lower - 2.27}] [expr {$bank_lower - 0.225}] \
+               [expr {$bank_upper + 0.225}] [expr {$bank_upper + 2.27}]]
+foreach {lo hi} $outer {
+    rect metal1 $bank_lo $lo $bank_hi $hi
+    rect metal2 $bank_lo $lo $bank_hi $hi
+    rect via1 [expr {$bank_lo + 0.1}] [expr {$lo + 0.1}] [expr {$bank_hi - 0.1}] [expr {$hi - 0.1}]
+}
 
 # Drop rep_s to the bank under each M1B group
 set middle [expr {($bank_upper + $bank_lower) / 2.0}]
@@ -293,6 +323,32 @@ foreach group $groups(1) {
     rect metal2 [expr {$xc - 0.5}] [expr {$middle - 1.2}] [expr {$xc + 0.5}] [expr {$middle + 1.2}]
     rect via2 [expr {$xc - 0.4}] [expr {$middle + 0.1}] [expr {$xc + 0.4}] [expr {$middle + 1.1}]
     rect via1 [expr {$xc - 0.4}] [expr {$middle - 1.1}] [expr {$xc + 0.4}] [expr {$middle - 0.1}]
+}
+
+# Return the bank's outer heads to the left edge on a met4 plate of their own
+# The plate meets the ring only at the left edge, where the ground end of Ls joins the macro,
+# so the replica's 1.5 mA shares no metal with the ring or other returns.
+set gaps {}
+foreach group $groups(1) {
+    lassign $group kind nf xc
+    if {$kind eq "M1B"} {
+        lappend gaps [expr {$xc - 0.8}] [expr {$xc + 0.8}]
+    }
+}
+set pieces [concat $bank_lo [lsort -real $gaps] $bank_hi]
+foreach {lo hi} $outer row {lower upper} {
+    set spans [expr {$row eq "lower" ? [list $bank_lo $bank_hi] : $pieces}]
+    foreach {x1 x2} $spans {
+        rect metal3 $x1 $lo $x2 $hi
+        rect via2 [expr {$x1 + 0.1}] [expr {$lo + 0.1}] [expr {$x2 - 0.1}] [expr {$hi - 0.1}]
+        rect via3 [expr {$x1 + 0.1}] [expr {$lo + 0.1}] [expr {$x2 - 0.1}] [expr {$hi - 0.1}]
+    }
+}
+set plate [list [lindex $outer 0] [lindex $outer 3]]
+rect metal4 0 [lindex $plate 0] $bank_hi [lindex $plate 1]
+set star [list [expr {$bank_lower - 1.5}] [expr {$bank_upper + 1.5}]]
+foreach {layer inset} {metal2 0.1 metal3 0.1 via1 0.2 via2 0.2 via3 0.2} {
+    rect $layer $inset [lindex $star 0] [expr {1.0 - $inset}] [lindex $star 1]
 }
 
 # Substrate ring, and a tap between the rows
@@ -318,18 +374,20 @@ rect psd $ring [expr {$tap - 0.205}] $inner_right [expr {$tap + 0.205}]
 rect locali $ring [expr {$tap - 0.205}] $inner_right [expr {$tap + 0.205}]
 rect psc [expr {$ring + 0.3}] [expr {$tap - 0.085}] [expr {$inner_right - 0.3}] [expr {$tap + 0.085}]
 
-# Label the ports at the left edge
-proc port_label {name layer y} {
-    box 0.5um [format %.3fum $y] 0.5um [format %.3fum $y]
+# Label the ports, RF and vss at the left edge and the bias inputs at the right
+proc port_label {name layer x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $name c $layer
 }
-foreach {row net} {1 s1 1 d1 2 vg1 2 s2 2 d2} {
+foreach {row net} {1 s1 1 d1 2 s2 2 d2} {
     lassign [dict get $bars($row) $net] lo hi
-    port_label $net metal3 [expr {$row_y($row) + ($lo + $hi) / 2.0}]
+    port_label $net metal3 0.5 [expr {$row_y($row) + ($lo + $hi) / 2.0}]
 }
-port_label g1 metal3 [expr {$row_y(1) + 0.4}]
-port_label vg2 metal3 [expr {$row_y(2) + 0.4}]
-port_label vss metal1 [expr {$ring_top / 2.0}]
+port_label g1 metal4 0.5 [expr {([lindex $strap(upper) 0] + [lindex $strap(upper) 1]) / 2.0}]
+port_label vss metal4 0.5 [expr {([lindex $plate 0] + [lindex $plate 1]) / 2.0}]
+lassign [dict get $bars(2) vg1] lo hi
+port_label vg1 metal3 [expr {$ring_right - 0.5}] [expr {$row_y(2) + ($lo + $hi) / 2.0}]
+port_label vg2 metal2 [expr {$ring_right - 0.5}] [expr {([lindex $vg2_exit 0] + [lindex $vg2_exit 1]) / 2.0}]
 
 gds write lna_core
 puts "lna_core: wrote lna_core.gds, [format %.2f $ring_right] by [format %.2f $ring_top] um"

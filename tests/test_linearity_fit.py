@@ -230,47 +230,6 @@ def test_s21_error_in_both_orders():
         fit.s21_error_db(math.nan, 15.0)
 
 
-# Wiring of the drawn blocks
-
-SCHEMATIC = """* block
-.subckt block a b vss
-xm1 a g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
-xr1 g b vss sky130_fd_pr__res_high_po w=0.69 l=8
-.ends block
-"""
-
-EXTRACTED = """.subckt other x y
-C0 x y 1e-15
-.ends other
-.subckt block a b vss
-X0 a g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
-C0 a g 2e-15
-C1 g vss 3e-15
-C2 net_1 vss 5e-15
-.ends block
-"""
-
-
-def test_annotation_carries_the_capacitors_of_known_nets():
-    text, carried, left_out = fit.annotate(SCHEMATIC, EXTRACTED, "block")
-    print(text)
-    assert carried == pytest.approx(5e-15)
-    assert left_out == pytest.approx(5e-15)
-    assert "cwire_0 a g 2e-15" in text and "cwire_1 g vss 3e-15" in text
-    assert "net_1" not in text and "x y" not in text
-    assert text.rstrip().endswith(".ends block")
-
-
-@pytest.mark.parametrize("extracted,message", [(EXTRACTED.replace("3e-15", "3f"), "garbled"),
-                                               (EXTRACTED.replace("3e-15", "-3e-15"), "positive"),
-                                               (EXTRACTED.replace("C1 g vss 3e-15", "C1 g vss"), "garbled"),
-                                               (EXTRACTED.replace("block", "blocks"), "0 definitions"),
-                                               (EXTRACTED + EXTRACTED, "2 definitions")])
-def test_annotation_refuses_a_garbled_extraction(extracted, message):
-    with pytest.raises(fit.LinearityError, match=message):
-        fit.annotate(SCHEMATIC, extracted, "block")
-
-
 # Reading the decks' output
 
 def test_printed_figure():

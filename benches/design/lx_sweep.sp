@@ -1,9 +1,7 @@
 * LNA interstage coil sweep
 
 .include header.spice
-.include ../../ip/lna_core.spice
-.include ../../ip/lna_bias.spice
-.include ../../ip/lna_sf.spice
+.include ../../ip/lna_macro.spice
 .include ../../ip/lna.spice
 .include ../../benches/lna_bench.inc
 

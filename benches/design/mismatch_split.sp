@@ -2,9 +2,7 @@
 
 .include header.spice
 .include ../../../ip/coil.spice
-.include ../../../ip/lna_core.spice
-.include ../../../ip/lna_bias.spice
-.include ../../../ip/lna_sf.spice
+.include ../../../ip/lna_macro.spice
 .include ../../../ip/lna.spice
 .include ../../../benches/lna_bench.inc
 .include corner.spice

@@ -1,0 +1,349 @@
+# LNA macro layout
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Stack metal from one level to another, with via arrays between
+set metals {metal1 metal2 metal3 metal4 metal5}
+set cuts {via1 via2 via3 via4}
+proc stack {x1 y1 x2 y2 from to} {
+    set low [lsearch $::metals $from]
+    set high [lsearch $::metals $to]
+    for {set k $low} {$k <= $high} {incr k} {
+        rect [lindex $::metals $k] $x1 $y1 $x2 $y2
+    }
+    for {set k $low} {$k < $high} {incr k} {
+        set cut [lindex $::cuts $k]
+        set inset [expr {$cut eq "via4" ? 0.2 : 0.1}]
+        rect $cut [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+# Label a port on a metal pad of the top cell
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]] \
+        [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]
+    label $name c $layer
+}
+
+# Find a block's port label, its position in the block's own um and its layer
+proc port {cell name} {
+    load $cell
+    box 0 0 0 0
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    select area labels
+    set layer [setlabel layer]
+    select clear
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $layer]
+}
+
+# Generate a kit device and move it to put its lower left corner at x, y
+proc device {name x y kind args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$args
+    select cell $name
+    move to [um $x] [um $y]
+    select clear
+}
+
+# Place a MIM array by its lower left corner and join its plates on met4 bars outside it
+# The generator draws each column's top plate on a wide met4 strip and its bottom plate on a
+# thin strip at the column's right, both running the array's height. Extensions from one kind
+# of strip reach a bar 0.5 um beyond the array, so the bars never touch the other kind.
+proc mim {name x y size nx ny top_side} {
+    device $name $x $y cap_mim_m3_1 w $size l $size nx $nx ny $ny
+    set pitch [expr {$size + 3.06}]
+    set height [expr {$ny * ($size + 1.6)}]
+    set width [expr {$nx * $pitch - 1.2}]
+    set bottom_side [expr {-$top_side}]
+    foreach side [list $top_side $bottom_side] {
+        set edge [expr {$side > 0 ? $y + $height : $y}]
+        set reach [expr {$edge + $side * 0.5}]
+        for {set column 0} {$column < $nx} {incr column} {
+            set left [expr {$x + $column * $pitch}]
+            if {$side == $top_side} {
+                rect metal4 [expr {$left + 0.395}] $edge [expr {$left + $size + 0.005}] $reach
+            } else {
+                rect metal4 [expr {$left + $size + 1.34}] $edge [expr {$left + $size + 1.86}] $reach
+            }
+        }
+        rect metal4 $x $reach [expr {$x + $width}] [expr {$reach + $side * 2.0}]
+    }
+    return [list $width $height]
+}
+
+if {[catch {
+
+drc off
+units microns
+if {[file exists lna_macro.mag]} {
+    error "a stale lna_macro.mag lies in [pwd]"
+}
+
+# Read the blocks and their port labels
+puts "lna_macro: reading the blocks"
+gds readonly true
+foreach block {lna_core lna_bias lna_sf} {
+    if {![file exists $block.gds]} {
+        error "$block.gds is missing in [pwd]"
+    }
+    # Refuse a file that is still being written
+    # Magic reports a truncated GDS but reads on, and would write a broken copy of the block.
+    set file [open $block.gds rb]
+    seek $file -4 end
+    set tail [read $file 4]
+    close $file
+    if {$tail ne "\x00\x04\x04\x00"} {
+        error "$block.gds does not end in ENDLIB"
+    }
+    gds read $block.gds
+}
+
+# Check each port's layer against the wiring drawn below
+set expected {
+    lna_core {g1 metal4 s1 metal3 d1 metal3 s2 metal3 d2 metal3 vg1 metal3 vg2 metal2 vss metal4}
+    lna_bias {iref metal3 trim0 metal3 trim1 metal3 trim2 metal3 trim3 metal3 pd metal3
+              vg1 metal3 vg2 metal3 vsf metal3 vdd metal3 vss metal3}
+    lna_sf {d2 metal3 out metal3 vsf metal2 vdd metal3 vss metal3}
+}
+foreach {block layers} $expected {
+    foreach {name layer} $layers {
+        set found [port $block $name]
+        if {[lindex $found 2] ne $layer} {
+            error "$block has port $name on [lindex $found 2], not on $layer"
+        }
+        set block_port($block,$name) $found
+    }
+}
+
+load lna_macro
+box 0 0 0 0
+
+# Set the floor plan
+# Cin, Rg and the core go up the left edge with the follower and the decoupling above them.
+# The bias sits at the right, and the supply trunks and bias lanes run in a channel between.
+set cin_y 3.0
+set core_y 71.0
+set sf_x 12.0
+set sf_y 111.5
+set bias_x 97.0
+set bias_y 3.0
+set vss_trunk {68.0 74.0}
+set vdd_trunk {77.0 81.0}
+
+# Move the port positions into the macro
+foreach {block short x0 y0} [list lna_core core 0 $core_y lna_bias bias $bias_x $bias_y lna_sf sf $sf_x $sf_y] {
+    foreach {name layer} [dict get $expected $block] {
+        lassign $block_port($block,$name) x y
+        set ${short}($name) [list [expr {$x0 + $x}] [expr {$y0 + $y}]]
+    }
+}
+
+# Place the blocks
+puts "lna_macro: placing the blocks"
+foreach {block x y} [list lna_core 0 $core_y lna_bias $bias_x $bias_y lna_sf $sf_x $sf_y] {
+    box 0 0 0 0
+    getcell $block child 0 0 parent [um $x] [um $y]
+}
+
+# Place Cin, rfin on the top plates below it and gate_in on the bottom plates above it
+puts "lna_macro: drawing the capacitors and resistors"
+lassign [mim cin 0 $cin_y 25 2 2 -1] cin_w cin_h
+set cin_top [expr {$cin_y + $cin_h}]
+pin rfin metal4 0 0 4.0 [expr {$cin_y - 0.5}]
+pin gate_in metal4 0 [expr {$cin_top + 0.5}] 4.0 [expr {$cin_top + 2.5}]
+
+# Place Rg upright between gate_in and the vg1 sense wire from the core's bottom edge
+set rg_x 1.2
+set rg_y [expr {$cin_top + 0.8}]
+device rg $rg_x $rg_y res_high_po_0p69 w 0.69 l 8.6 guard 0
+set head_x1 [expr {$rg_x + 0.05}]
+set head_x2 [expr {$rg_x + 0.64}]
+stack $head_x1 [expr {$rg_y + 0.1}] $head_x2 [expr {$rg_y + 1.7}] metal1 metal4
+stack $head_x1 [expr {$rg_y + 10.7}] $head_x2 [expr {$rg_y + 12.6}] metal1 metal2
+rect metal2 1.2 [expr {$rg_y + 10.7}] 1.8 [expr {$core_y + 0.5}]
+
+# Place Rd upright above the core, d2 at its lower head and vdd_core at its upper head
+set rd_x 3.0
+set rd_y [expr {$core_y + 40.5}]
+device rd $rd_x $rd_y res_high_po_5p73 w 5.73 l 3 guard 0
+set rd_x2 [expr {$rd_x + 5.73}]
+stack [expr {$rd_x + 0.1}] [expr {$rd_y + 0.15}] [expr {$rd_x2 - 0.1}] [expr {$rd_y + 2.0}] metal1 metal4
+stack [expr {$rd_x + 0.1}] [expr {$rd_y + 5.15}] [expr {$rd_x2 - 0.1}] [expr {$rd_y + 7.0}] metal1 metal4
+
+# Place the vdd_core decoupling above the follower, vdd_core bar below and vss bar above
+set cdec_y [expr {$sf_y + 20.0}]
+lassign [mim cdec 0 $cdec_y 25 4 2 -1] cdec_w cdec_h
+set cdec_top [expr {$cdec_y + $cdec_h}]
+pin vdd_core metal4 0 [expr {$cdec_y - 2.5}] 4.0 [expr {$cdec_y - 0.5}]
+rect metal4 $rd_x [expr {$rd_y + 5.15}] $rd_x2 [expr {$cdec_y - 2.5}]
+
+# Place Cout right of the follower, sf_out bar below and rfout bar above
+set cout_x [expr {$cdec_w + 2.0}]
+set cout_y [expr {[lindex $sf(out) 1] + 0.6}]
+lassign [mim cout $cout_x $cout_y 20 2 2 -1] cout_w cout_h
+set cout_top [expr {$cout_y + $cout_h}]
+set top_edge [expr {$cdec_top + 2.5}]
+pin rfout metal4 [expr {$cout_x + 25.0}] [expr {$cout_top + 0.5}] [expr {$cout_x + 29.0}] $top_edge
+
+# Place the vg2 bypass right of Cout, vg2 bar below and vss bar above
+set cbyp_x [expr {$cout_x + $cout_w + 6.0}]
+set cbyp_y $cout_y
+lassign [mim cbyp $cbyp_x $cbyp_y 25 2 2 -1] cbyp_w cbyp_h
+set cbyp_top [expr {$cbyp_y + $cbyp_h}]
+
+# Draw the RF wiring
+puts "lna_macro: drawing the RF wiring"
+
+# Take d2 from the core's drain bar up past Rd to the follower's input
+lassign $core(d2) x d2_y
+lassign $sf(d2) x sf_d2_y
+rect metal4 $rd_x [expr {$d2_y - 1.3}] $rd_x2 [expr {$rd_y + 2.0}]
+rect metal4 $rd_x [expr {$rd_y - 0.5}] [expr {$sf_x + 2.3}] [expr {$rd_y + 2.0}]
+rect metal4 [expr {$rd_x2 + 0.8}] [expr {$rd_y - 0.5}] [expr {$sf_x + 2.3}] [expr {$sf_d2_y + 1.8}]
+stack [expr {$rd_x + 0.2}] [expr {$d2_y - 1.2}] [expr {$rd_x2 - 0.2}] [expr {$d2_y + 1.2}] metal3 metal4
+stack [expr {$sf_x + 0.2}] [expr {$sf_d2_y - 1.8}] [expr {$sf_x + 2.3}] [expr {$sf_d2_y + 1.8}] metal3 metal4
+
+# Join the follower's output to Cout's sf_out bar
+lassign $sf(out) out_x out_y
+stack [expr {$out_x - 3.0}] [expr {$out_y - 1.0}] [expr {$out_x + 0.4}] [expr {$out_y + 1.0}] metal3 metal4
+rect metal4 [expr {$out_x - 3.0}] [expr {$cout_y - 2.5}] [expr {$cout_x + 1.0}] [expr {$out_y + 1.0}]
+
+# Pin the core's RF ports at the left edge
+foreach name {s1 d1 s2 d2} {
+    lassign $core($name) x y
+    pin $name metal3 0 [expr {$y - 0.6}] 2.0 [expr {$y + 0.6}]
+}
+lassign $core(g1) x y
+pin g1 metal4 0 [expr {$y - 1.0}] 2.3 [expr {$y + 1.0}]
+
+# Draw the supplies
+puts "lna_macro: drawing the supplies"
+
+# Tie vss to the core at the ground end of Ls, where the replica's return ends
+# The macro's vss touches the core only here. Its met5 crosses the bank return with no
+# other via, so no other current flows in the replica's return.
+lassign $core(vss) x a_y
+set a_lo [expr {$a_y - 4.2}]
+set a_hi [expr {$a_y + 4.2}]
+pin vss metal4 0 $a_lo 4.0 $a_hi
+stack 0.2 $a_lo 4.0 $a_hi metal4 metal5
+rect metal5 0 $a_lo [lindex $vss_trunk 1] $a_hi
+
+# Run the vss trunk from the bottom edge to the capacitors' bars
+lassign $vss_trunk v1 v2
+set cap_vss_y [expr {$cdec_top + 0.5}]
+rect metal5 $v1 0 $v2 $top_edge
+pin vss metal5 $v1 0 $v2 2.0
+stack $v1 $cap_vss_y $v2 $top_edge metal4 metal5
+rect metal5 $v1 [expr {$cbyp_top + 0.5}] [expr {$cbyp_x + $cbyp_w}] [expr {$cbyp_top + 2.5}]
+stack [expr {$cbyp_x + 1.0}] [expr {$cbyp_top + 0.5}] [expr {$cbyp_x + $cbyp_w - 1.0}] [expr {$cbyp_top + 2.5}] metal4 metal5
+
+# Bring the follower and bias returns onto the trunk
+lassign $sf(vss) x y
+rect metal3 [expr {$x - 0.4}] [expr {$y - 1.0}] $v2 [expr {$y + 1.0}]
+stack $v1 [expr {$y - 2.6}] $v2 [expr {$y + 1.4}] metal3 metal5
+lassign $bias(vss) x y
+rect metal3 $v1 [expr {$y - 0.3}] [expr {$x + 0.4}] [expr {$y + 0.3}]
+stack $v1 [expr {$y - 1.5}] $v2 [expr {$y + 0.3}] metal3 metal5
+
+# Run the vdd trunk from the bottom edge to the follower's drain bar and the bias's supply track
+lassign $vdd_trunk w1 w2
+lassign $sf(vdd) x sf_vdd_y
+rect metal5 $w1 0 $w2 [expr {$sf_vdd_y + 1.1}]
+pin vdd metal5 $w1 0 $w2 2.0
+rect metal3 [expr {$x + 49.0}] [expr {$sf_vdd_y - 1.1}] $w2 [expr {$sf_vdd_y + 1.1}]
+stack [expr {$w1 - 0.8}] [expr {$sf_vdd_y - 1.1}] [expr {$w2 + 0.8}] [expr {$sf_vdd_y + 3.1}] metal3 metal5
+lassign $bias(vdd) x y
+rect metal3 $w1 [expr {$y - 0.3}] [expr {$x + 0.4}] [expr {$y + 0.3}]
+stack $w1 [expr {$y - 0.3}] $w2 [expr {$y + 1.7}] metal3 metal5
+
+# Draw the bias wiring, met3 hops from the block edges to met2 lanes in the channel
+puts "lna_macro: drawing the bias wiring"
+
+# Feed vg1 from the bias into the M2B drain bar, 1.5 mA
+set lane {86.5 87.5}
+lassign $lane l1 l2
+lassign $core(vg1) x y
+rect metal3 [expr {$x - 0.4}] [expr {$y - 1.25}] $l2 [expr {$y + 1.25}]
+set top $y
+lassign $bias(vg1) x y
+rect metal3 $l1 [expr {$y - 0.3}] [expr {$x + 0.4}] [expr {$y + 0.3}]
+rect metal3 $l1 [expr {$y - 1.4}] $l2 [expr {$y + 0.3}]
+rect metal2 $l1 [expr {$y - 1.4}] $l2 [expr {$top + 1.25}]
+rect via2 [expr {$l1 + 0.1}] [expr {$y - 1.3}] [expr {$l2 - 0.1}] [expr {$y + 0.2}]
+rect via2 [expr {$l1 + 0.1}] [expr {$top - 1.15}] [expr {$l2 - 0.1}] [expr {$top + 1.15}]
+
+# Take vg2 from the bias to the core's upper gate bar and on to the bypass bar
+set lane {89.0 89.6}
+lassign $lane l1 l2
+lassign $core(vg2) x core_vg2_y
+rect metal2 [expr {$x - 0.4}] [expr {$core_vg2_y - 0.38}] $l2 [expr {$core_vg2_y + 0.38}]
+lassign $bias(vg2) x y
+rect metal3 $l1 [expr {$y - 0.3}] [expr {$x + 0.4}] [expr {$y + 0.3}]
+set vg2_run [expr {$bias_y + 105.5}]
+rect metal2 $l1 [expr {$y - 0.3}] $l2 [expr {$vg2_run + 0.5}]
+rect via2 [expr {$l1 + 0.05}] [expr {$y - 0.25}] [expr {$l2 - 0.05}] [expr {$y + 0.25}]
+rect metal3 $l1 [expr {$vg2_run - 0.5}] [expr {$cbyp_x + 8.0}] [expr {$vg2_run + 0.5}]
+rect via2 [expr {$l1 + 0.05}] [expr {$vg2_run - 0.45}] [expr {$l2 - 0.05}] [expr {$vg2_run + 0.45}]
+stack [expr {$cbyp_x + 4.0}] [expr {$vg2_run - 0.5}] [expr {$cbyp_x + 8.0}] [expr {$cbyp_y - 0.6}] metal3 metal4
+
+# Take vsf from the bias to the follower's sink gate
+set lane {91.0 91.6}
+lassign $lane l1 l2
+lassign $sf(vsf) x sf_vsf_y
+rect metal2 [expr {$x - 0.4}] [expr {$sf_vsf_y - 0.18}] $l2 [expr {$sf_vsf_y + 0.18}]
+lassign $bias(vsf) x y
+rect metal3 $l1 [expr {$y - 0.3}] [expr {$x + 0.4}] [expr {$y + 0.3}]
+rect metal2 $l1 [expr {$y - 0.3}] $l2 [expr {$sf_vsf_y + 0.18}]
+rect via2 [expr {$l1 + 0.05}] [expr {$y - 0.25}] [expr {$l2 - 0.05}] [expr {$y + 0.25}]
+
+# Shield vsf from sf_out with a met3 vss strip over it, tied to the follower's return stack
+lassign $sf(out) out_x
+set shield [list [expr {$sf_vsf_y - 0.9}] [expr {$sf_vsf_y + 0.6}]]
+rect metal3 [expr {$out_x + 1.0}] [lindex $shield 0] $l2 [lindex $shield 1]
+rect metal3 $v1 [lindex $shield 0] $v2 [expr {[lindex $sf(vss) 1] - 2.0}]
+
+# Carry the vsf shield down over the lane where it passes under the sf_out bar
+rect metal3 [expr {$l1 - 0.4}] [expr {$vg2_run + 0.9}] [expr {$l2 + 0.4}] [lindex $shield 0]
+
+# Shield vg2 from the sf_out bar with a met4 vss strip over its wires, tied to the trunk
+# The strip turns up between Cout and the bypass, so the bypass's vg2 plates face ground
+# and not rfout, and ends on the bypass's vss bar.
+lassign $core(vg2) x
+set shield [list [expr {$vg2_run - 1.3}] [expr {$vg2_run + 2.1}]]
+set gap [list [expr {$cout_x + $cout_w + 2.25}] [expr {$cbyp_x - 2.25}]]
+rect metal4 [expr {$x - 0.8}] [lindex $shield 0] [lindex $gap 1] [lindex $shield 1]
+stack $v1 [lindex $shield 0] $v2 [lindex $shield 1] metal4 metal5
+rect metal4 [lindex $gap 0] [lindex $shield 0] [lindex $gap 1] [expr {$cbyp_top + 2.5}]
+rect metal4 [lindex $gap 0] [expr {$cbyp_top + 0.5}] $cbyp_x [expr {$cbyp_top + 2.5}]
+
+# Take the reference, power-down and trim inputs down to pins at the bottom edge
+foreach {name l1} {pd 83.5 iref 85.0 trim0 92.0 trim1 93.2 trim2 94.4 trim3 95.6} {
+    set l2 [expr {$l1 + 0.5}]
+    lassign $bias($name) x y
+    set half [expr {[string match trim* $name] ? 0.25 : 0.3}]
+    rect metal3 $l1 [expr {$y - $half}] [expr {$x + 0.4}] [expr {$y + $half}]
+    rect metal2 $l1 0 $l2 [expr {$y + $half}]
+    rect via2 [expr {$l1 + 0.05}] [expr {$y - $half + 0.05}] [expr {$l2 - 0.05}] [expr {$y + $half - 0.05}]
+    pin $name metal2 $l1 0 $l2 1.0
+}
+
+select top cell
+puts "lna_macro: box [box values]"
+gds write lna_macro
+puts "lna_macro: wrote lna_macro.gds"
+
+} problem]} {
+    puts "lna_macro: failed: $problem"
+}
+quit -noprompt
