@@ -6,13 +6,15 @@ The ZAPLIN LNA is the first amplifier of a 2.40 to 2.48 GHz receiver on SKY130. 
 on-chip MIM capacitor. The core is an inductively degenerated cascode of nfet_01v8 devices with a
 series coil Lx between M1 and M2, which resonates the capacitance of the cascode node. A source
 follower buffers the tuned load. A cascode mirror with a 4-bit trim DAC biases the core, and the
-core current is trimmed to 4 mA once in production. Every coil is a lumped model with a Q of 10,
-placed outside the drawn blocks.
+core current is trimmed to 4 mA once in production. The macro lna_macro holds the three blocks,
+the MIM capacitors, Rg, Rd and the wiring, and every coil is a lumped model with a Q of 10, placed
+outside it between the macro's coil pins.
 
-At every corner you get at least 15.3 dB of S21 at 2.44 GHz after trim, an NF of 3.2 dB or less
+At every corner you get at least 14.8 dB of S21 at 2.44 GHz after trim, an NF of 3.4 dB or less
 and an IIP3 of -5.3 dBm or more, from 12.7 mA of supply current at tt. These and every figure
-below come from the release run of 2026-12-22 (`signoff run signoff/lna.toml --release` and the same
-for lna_core and lna_bias, on commit c32777c), unless a figure names another run.
+below come from the release runs of 2026-12-23 on the whole extracted macro
+(`signoff run signoff/lna.toml --release` and the same for lna_core, lna_bias, lna_sf and
+lna_macro, on commit 43f41fc), unless a figure names another run.
 
 Pins
 ----
@@ -53,7 +55,7 @@ Operation
 
 Tie vdd_core to vdd, feed 50 uA into iref and hold pd low. The core then draws the trimmed 4 mA
 through Ld, and the follower (7.5 mA) and the bias draw the remaining 8.7 mA at tt. The input is
-matched to 50 ohm over the band (S11 of -11.5 dB or less at every corner), and the output drives
+matched to 50 ohm over the band (S11 of -11.7 dB or less at every corner), and the output drives
 the mixer input directly.
 
 Power-down
@@ -61,8 +63,8 @@ Power-down
 
 Drive pd high to power the LNA down. The bias mirror, the DAC and the follower sink are switched
 off, and iref keeps a path to vss, so the reference source needs no other switch. The supplies
-then draw less than 1 nA (0.53 nA at ff_cold). When pd falls, the core current settles within 2%
-of its final value in 584 ns or less at every corner, mostly set by the Rg node at the input and
+then draw less than 3 nA (2.5 nA at ss_hot). When pd falls, the core current settles within 2%
+of its final value in 597 ns or less at every corner, mostly set by the Rg node at the input and
 by vg2.
 
 Trim procedure
@@ -94,8 +96,9 @@ The linearity bench trims the schematic, sweeps a single 2.44 GHz tone from -40 
 stay 10 dB or more under the input 1 dB compression point, and fits a1, a3 and a5 to the
 fundamental. The fit is complex, so a3 keeps the size of its AM-PM part. IIP3 then comes from a
 two-tone run of the model at 2.440 and 2.441 GHz, and the model's S21 at -40 dBm is compared with
-.sp on the extracted core and bias. The schematic of the drawn blocks carries their extracted wiring
-and one device a finger, so the sweep and the extracted blocks agree within 0.05 dB in S21.
+.sp on the extracted macro. The swept schematic has one device a finger and carries the
+capacitances of the extracted macro, each placed on the level of the schematic that holds both of
+its nets, so the sweep and the extracted macro agree within 0.06 dB in S21.
 
 The cubic model leaves out two things. Second-order terms are not in it, and in a two-tone test a
 second-order product that the bias network or the tuned load turns back into the band adds to the
@@ -104,8 +107,8 @@ shifts of the bias under a large signal (the Rg node and the follower sink) are 
 Over the six swept levels the fit lies within 0.0002 dB of the swept points at every corner, and
 its fifth-order term is at most 0.08 of the third-order term at the top level. A two-tone run on the
 schematic transistors at ss_cold, -30 dBm a tone and 10 MHz apart (`make two-tone`, run by hand on
-the same netlists), gives IIP3 -5.57 dBm against the model's -5.23 dBm, so the model reads 0.34 dB
-high there. The 1 dB compression
+the netlists of commit c32777c, before the macro was drawn), gave IIP3 -5.57 dBm against the
+model's -5.23 dBm, so the model read 0.34 dB high there. The 1 dB compression
 point is reported apart, because the follower clips when its output current reaches its bias, and a
 clip is no cubic.
 
@@ -116,9 +119,11 @@ The table gives every row of the specification and the project's own rows at eve
 corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -40 C) and ff_cold (1.9 V,
 -40 C), with the passives high at the slow corners and low at the fast one. A cell holds the worst
 figure at that corner over the reference errors (iref 0.8 and 1.2) and mismatch samples that the row
-asks for, and "not run" where the row does not ask for that corner. lna_core and lna_bias are
-simulated from their extracted layouts (capacitance only), lna_sf and the top cell from their
-schematics with estimated wire loads, and IIP3 from the model.
+asks for, and "not run" where the row does not ask for that corner. The rows of the LNA simulate
+the whole macro from its extracted layout (capacitance only) with the lumped coils and M1's gate
+resistance estimate outside it, and IIP3 comes from the model. The block rows core_s11, dac_steps
+and follower_s21 extract their own block and take the rest from the schematics, with the macro's
+wiring on its ports.
 
 .. include:: datasheet_table.rst
 
@@ -153,8 +158,10 @@ Every plot names the run that made it in its footnote.
 Verification
 ------------
 
-`make test` runs the unit tests, the model testbench in Icarus and `signoff run` on the three
-configurations of signoff/. Two planted circuit faults are checked there: a half-width vsf mirror
-device in the bias schematic must fail model_s21, and Rd wired to vss must fail the supply current.
-A layout fault, M1B's gate via on g1, must fail LVS of lna_core. The crossings of the corners are
+`make test` runs the unit tests, the model testbench in Icarus, the current-density check of the
+drawn paths and `signoff run` on the five configurations of signoff/. Two planted circuit faults
+are checked there: a half-width vsf mirror device in the bias schematic must fail model_s21, and Rd
+wired to vss in the macro's schematic and layout must fail the supply current. Two layout faults
+are checked as well: M1B's gate via on g1 must fail LVS of lna_core, and a single cut on the vg1
+stub of lna_bias must fail the current-density check. The crossings of the corners are
 run with `make crossings` and recorded in crossings.rst.

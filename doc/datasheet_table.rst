@@ -1,4 +1,4 @@
-.. Written by doc/datasheet_table.py from the sign-off runs of 2026-12-22; do not edit.
+.. Written by doc/datasheet_table.py from the sign-off runs of 2026-12-23; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -14,66 +14,66 @@
      - Run
    * - s21
      - at least 11 dB
-     - 15.32
-     - 16.3
-     - 16.97
-     - 15.3
-     - 15.3
-     - extracted core and bias, schematic follower
+     - 15.16
+     - 16.25
+     - 16.72
+     - 14.79
+     - 14.79
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - s11
      - at most -7 dB
-     - -13.39
-     - -14.79
-     - -14.17
-     - -11.53
-     - -11.53
-     - extracted core and bias, schematic follower
+     - -13.31
+     - -14.49
+     - -13.99
+     - -11.79
+     - -11.79
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - k_min
      - at least 1
-     - 22.87
-     - 22.17
-     - 20.29
-     - 27.14
-     - 20.29
-     - extracted core and bias, schematic follower
+     - 22.02
+     - 20.67
+     - 19.5
+     - 28.12
+     - 19.5
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - delta_max
      - at most 1
-     - 0.9778
+     - 0.9777
+     - 0.9763
      - 0.9766
-     - 0.9772
-     - 0.9786
-     - 0.9786
-     - extracted core and bias, schematic follower
+     - 0.9784
+     - 0.9784
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - nf
      - at most 4.5 dB
-     - 2.734
-     - 3.182
-     - 2.098
-     - 2.033
-     - 3.182
-     - extracted core and bias, schematic follower
+     - 2.849
+     - 3.335
+     - 2.215
+     - 2.146
+     - 3.335
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - iip3
      - at least -12 dBm
-     - -3.688
-     - -4.273
-     - -5.226
-     - -4.012
-     - -5.226
+     - -3.676
+     - -5.084
+     - -5.273
+     - -3.733
+     - -5.273
      - model, a1 and a3 from the schematic sweep
      - ``signoff run signoff/lna.toml``
    * - model_s21
      - at most 0.5 dB
-     - 0.02753
-     - 0.03914
-     - 0.04679
-     - 0.02349
-     - 0.04679
-     - model against the extracted core and bias
+     - 0.03281
+     - 0.04629
+     - 0.05223
+     - 0.02672
+     - 0.05223
+     - model against the extracted macro
      - ``signoff run signoff/lna.toml``
    * - core_current
      - 3.84 to 4.16 mA
@@ -82,70 +82,70 @@
      - 4.035
      - 3.97
      - 4.035
-     - extracted core and bias, schematic follower
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - core_current_mismatch
      - 3.84 to 4.16 mA
-     - 3.931
+     - 4.075
      - not run
      - not run
      - not run
-     - 3.931
-     - extracted core and bias, schematic follower
+     - 4.075
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - supply_current
      - at most 13 mA
-     - 12.71
+     - 12.69
      - not run
      - not run
      - not run
-     - 12.71
-     - extracted core and bias, schematic follower
+     - 12.69
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - settle
      - at most 1000 ns
-     - 521.5
-     - 559.5
-     - 583.6
-     - 495.3
-     - 583.6
-     - extracted core and bias, schematic follower
+     - 531.5
+     - 571.8
+     - 597.2
+     - 503.5
+     - 597.2
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - function_tt
      - at least 11 dB
-     - 15.3
+     - 15.14
      - not run
      - not run
      - not run
-     - 15.3
-     - extracted core and bias, schematic follower
+     - 15.14
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - function
      - at least 11 dB
-     - 15.3
-     - 16.27
-     - 16.95
-     - 15.29
-     - 15.29
-     - extracted core and bias, schematic follower
+     - 15.14
+     - 16.23
+     - 16.7
+     - 14.78
+     - 14.78
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - s21_stretch (stretch)
      - at least 14 dB
-     - 15.3
+     - 15.14
      - not run
      - not run
      - not run
-     - 15.3
-     - extracted core and bias, schematic follower
+     - 15.14
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - nf_stretch (stretch)
      - at most 3.5 dB
-     - 2.734
+     - 2.849
      - not run
      - not run
      - not run
-     - 2.734
-     - extracted core and bias, schematic follower
+     - 2.849
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - trim_agreement
      - at most 0
@@ -154,16 +154,16 @@
      - 0
      - 0
      - 0
-     - extracted core and bias, schematic follower
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - untrimmed_k_mismatch
      - at most 0.01666
-     - 0.0128
+     - 0.01499
      - not run
      - not run
      - not run
-     - 0.0128
-     - extracted core and bias, schematic follower
+     - 0.01499
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - untrimmed_k_process
      - 0.99 to 1.03
@@ -172,15 +172,15 @@
      - 1.011
      - 1.004
      - 1.004
-     - extracted core and bias, schematic follower
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - core_s11
      - at most -7 dB
-     - -13.41
-     - -14.81
-     - -14.2
-     - -11.55
-     - -11.55
+     - -13.31
+     - -14.49
+     - -13.99
+     - -11.8
+     - -11.8
      - extracted core
      - ``signoff run signoff/lna_core.toml``
    * - dac_steps
@@ -192,3 +192,21 @@
      - 0.3139
      - extracted bias
      - ``signoff run signoff/lna_bias.toml``
+   * - follower_s21
+     - at least 11 dB
+     - 14.89
+     - 15.97
+     - 16.43
+     - 14.55
+     - 14.55
+     - extracted follower
+     - ``signoff run signoff/lna_sf.toml``
+   * - macro_s11
+     - at most -7 dB
+     - -13.31
+     - -14.49
+     - -13.99
+     - -11.79
+     - -11.79
+     - extracted macro
+     - ``signoff run signoff/lna_macro.toml``
