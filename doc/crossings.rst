@@ -3,7 +3,7 @@ Crossings of the corners
 
 The LNA is signed off at four corners (tt, ss_hot, ss_cold and ff_cold), which move process, supply, temperature and the passives together. The crossings pull them apart: slow and cold, fast and hot at low supply, and the kit's resistors and capacitors against the transistors. Each bench of the sign-off configuration runs once at each crossing. The crossings are outside CI and gate nothing.
 
-The figures on this page are from the schematic of lna_sf, as the last line of every log says. The netlists of lna_bias and lna_core are the extracted layouts (capacitance only).
+Every figure on this page comes from the extracted layout (capacitance only) of lna_macro.
 
 Running
 -------
@@ -35,80 +35,80 @@ Results
 ss_cold_plow
 ~~~~~~~~~~~~
 
-===================== ========================== ====================================== ======================================== ======================================================== ================
-Row                   Figure                     Limit                                  Worst                                    Where                                                    Status
-===================== ========================== ====================================== ======================================== ======================================================== ================
-s21                   s_params.s21_db            at least 11 dB                         15.1169 dB (2 values, 15.117 to 15.157)  iref_scale=0.8                                           met
-s21_stretch           s_params.s21_db            at least 14 dB (stretch, typical only) 15.119 dB                                corner                                                   met
-s11                   s_params.s11_db            at most -7 dB                          -14.8279 dB                              corner                                                   met
-k_min                 s_params.k_min             at least 1                             30.1215                                  corner                                                   met
-delta_max             s_params.delta_max         at most 1                              0.977008                                 corner                                                   met
-nf                    noise.nf_db                at most 4.5 dB                         2.24858 dB                               corner                                                   met
-nf_stretch            noise.nf_db                at most 3.5 dB (stretch, typical only) 2.24858 dB                               corner                                                   met
-core_current          trim.core_current_ma       3.84 to 4.16 mA                        4.02692 mA (3 values, 3.9785 to 4.0269)  iref_scale=1.2 temp=27 vdd=1.8                           met
-core_current_mismatch trim.core_current_ma       3.84 to 4.16 mA                        3.90942 mA (20 values, 3.9094 to 4.0691) iref_scale=0.8 temp=27 vdd=1.8 sample 2                  met
-supply_current        power_up.supply_current_ma at most 13 mA (typical only)           12.5099 mA                               corner                                                   met
-settle                power_up.settle_ns         at most 1000 ns                        505.827 ns                               corner                                                   met
-function_tt           function.gain_db           at least 11 dB (typical only)          15.1162 dB                               corner                                                   met
-function              function.gain_db           at least 11 dB                         15.1162 dB                               corner                                                   met
-trim_agreement        trim.code_difference       at most 0 (own row)                    0                                        corner                                                   met
-untrimmed_k_mismatch  trim.untrimmed_k           at most 0.01666 (own row)              0.0135165                                iref_scale=1.0 temp=27 vdd=1.8, sigma/mean of 30 samples met
-untrimmed_k_process   trim.untrimmed_k           0.99 to 1.03 (own row)                 0.977422                                 iref_scale=1.0 temp=27 vdd=1.8                           missed by 0.0126
-no row                trim.core_current_ma       no limit                               3.8905 mA                                corner
-no row                trim.trim_code             no limit                               1 to 15                                  every run
-===================== ========================== ====================================== ======================================== ======================================================== ================
+===================== ========================== ====================================== ======================================= ======================================================== ================
+Row                   Figure                     Limit                                  Worst                                   Where                                                    Status
+===================== ========================== ====================================== ======================================= ======================================================== ================
+s21                   s_params.s21_db            at least 11 dB                         14.8415 dB (2 values, 14.841 to 14.881) iref_scale=0.8                                           met
+s21_stretch           s_params.s21_db            at least 14 dB (stretch, typical only) 14.8435 dB                              corner                                                   met
+s11                   s_params.s11_db            at most -7 dB                          -14.9161 dB                             corner                                                   met
+k_min                 s_params.k_min             at least 1                             29.5031                                 corner                                                   met
+delta_max             s_params.delta_max         at most 1                              0.976731                                corner                                                   met
+nf                    noise.nf_db                at most 4.5 dB                         2.35313 dB                              corner                                                   met
+nf_stretch            noise.nf_db                at most 3.5 dB (stretch, typical only) 2.35313 dB                              corner                                                   met
+core_current          trim.core_current_ma       3.84 to 4.16 mA                        4.02692 mA (3 values, 3.9785 to 4.0269) iref_scale=1.2 temp=27 vdd=1.8                           met
+core_current_mismatch trim.core_current_ma       3.84 to 4.16 mA                        3.91439 mA (20 values, 3.9144 to 4.047) iref_scale=0.8 temp=27 vdd=1.8 sample 10                 met
+supply_current        power_up.supply_current_ma at most 13 mA (typical only)           12.2329 mA                              corner                                                   met
+settle                power_up.settle_ns         at most 1000 ns                        513.058 ns                              corner                                                   met
+function_tt           function.gain_db           at least 11 dB (typical only)          14.8407 dB                              corner                                                   met
+function              function.gain_db           at least 11 dB                         14.8407 dB                              corner                                                   met
+trim_agreement        trim.code_difference       at most 0 (own row)                    0                                       corner                                                   met
+untrimmed_k_mismatch  trim.untrimmed_k           at most 0.01666 (own row)              0.0157295                               iref_scale=1.0 temp=27 vdd=1.8, sigma/mean of 30 samples met
+untrimmed_k_process   trim.untrimmed_k           0.99 to 1.03 (own row)                 0.977422                                iref_scale=1.0 temp=27 vdd=1.8                           missed by 0.0126
+no row                trim.core_current_ma       no limit                               3.8905 mA                               corner
+no row                trim.trim_code             no limit                               1 to 15                                 every run
+===================== ========================== ====================================== ======================================= ======================================================== ================
 
 ss_hot_plow
 ~~~~~~~~~~~
 
-===================== ========================== ====================================== ======================================== ======================================================== ================
-Row                   Figure                     Limit                                  Worst                                    Where                                                    Status
-===================== ========================== ====================================== ======================================== ======================================================== ================
-s21                   s_params.s21_db            at least 11 dB                         14.4822 dB (2 values, 14.482 to 14.512)  iref_scale=0.8                                           met
-s21_stretch           s_params.s21_db            at least 14 dB (stretch, typical only) 14.472 dB                                corner                                                   met
-s11                   s_params.s11_db            at most -7 dB                          -15.5716 dB                              corner                                                   met
-k_min                 s_params.k_min             at least 1                             32.8147                                  corner                                                   met
-delta_max             s_params.delta_max         at most 1                              0.976996                                 corner                                                   met
-nf                    noise.nf_db                at most 4.5 dB                         3.37351 dB                               corner                                                   met
-nf_stretch            noise.nf_db                at most 3.5 dB (stretch, typical only) 3.37351 dB                               corner                                                   met
-core_current          trim.core_current_ma       3.84 to 4.16 mA                        4.02692 mA (3 values, 3.9785 to 4.0269)  iref_scale=1.2 temp=27 vdd=1.8                           met
-core_current_mismatch trim.core_current_ma       3.84 to 4.16 mA                        3.90942 mA (20 values, 3.9094 to 4.0691) iref_scale=0.8 temp=27 vdd=1.8 sample 2                  met
-supply_current        power_up.supply_current_ma at most 13 mA (typical only)           12.9197 mA                               corner                                                   met
-settle                power_up.settle_ns         at most 1000 ns                        497.659 ns                               corner                                                   met
-function_tt           function.gain_db           at least 11 dB (typical only)          14.4696 dB                               corner                                                   met
-function              function.gain_db           at least 11 dB                         14.4696 dB                               corner                                                   met
-trim_agreement        trim.code_difference       at most 0 (own row)                    0                                        corner                                                   met
-untrimmed_k_mismatch  trim.untrimmed_k           at most 0.01666 (own row)              0.0135165                                iref_scale=1.0 temp=27 vdd=1.8, sigma/mean of 30 samples met
-untrimmed_k_process   trim.untrimmed_k           0.99 to 1.03 (own row)                 0.977422                                 iref_scale=1.0 temp=27 vdd=1.8                           missed by 0.0126
-no row                trim.core_current_ma       no limit                               3.9798 mA                                corner
-no row                trim.trim_code             no limit                               1 to 15                                  every run
-===================== ========================== ====================================== ======================================== ======================================================== ================
+===================== ========================== ====================================== ======================================= ======================================================== ====================
+Row                   Figure                     Limit                                  Worst                                   Where                                                    Status
+===================== ========================== ====================================== ======================================= ======================================================== ====================
+s21                   s_params.s21_db            at least 11 dB                         14.4132 dB (2 values, 14.413 to 14.442) iref_scale=0.8                                           met
+s21_stretch           s_params.s21_db            at least 14 dB (stretch, typical only) 14.4031 dB                              corner                                                   met
+s11                   s_params.s11_db            at most -7 dB                          -15.5559 dB                             corner                                                   met
+k_min                 s_params.k_min             at least 1                             31.2071                                 corner                                                   met
+delta_max             s_params.delta_max         at most 1                              0.976913                                corner                                                   met
+nf                    noise.nf_db                at most 4.5 dB                         3.50516 dB                              corner                                                   met
+nf_stretch            noise.nf_db                at most 3.5 dB (stretch, typical only) 3.50516 dB                              corner                                                   missed by 0.00516 dB
+core_current          trim.core_current_ma       3.84 to 4.16 mA                        4.02692 mA (3 values, 3.9785 to 4.0269) iref_scale=1.2 temp=27 vdd=1.8                           met
+core_current_mismatch trim.core_current_ma       3.84 to 4.16 mA                        3.91439 mA (20 values, 3.9144 to 4.047) iref_scale=0.8 temp=27 vdd=1.8 sample 10                 met
+supply_current        power_up.supply_current_ma at most 13 mA (typical only)           12.6749 mA                              corner                                                   met
+settle                power_up.settle_ns         at most 1000 ns                        502.349 ns                              corner                                                   met
+function_tt           function.gain_db           at least 11 dB (typical only)          14.4004 dB                              corner                                                   met
+function              function.gain_db           at least 11 dB                         14.4004 dB                              corner                                                   met
+trim_agreement        trim.code_difference       at most 0 (own row)                    0                                       corner                                                   met
+untrimmed_k_mismatch  trim.untrimmed_k           at most 0.01666 (own row)              0.0157295                               iref_scale=1.0 temp=27 vdd=1.8, sigma/mean of 30 samples met
+untrimmed_k_process   trim.untrimmed_k           0.99 to 1.03 (own row)                 0.977422                                iref_scale=1.0 temp=27 vdd=1.8                           missed by 0.0126
+no row                trim.core_current_ma       no limit                               3.9798 mA                               corner
+no row                trim.trim_code             no limit                               1 to 15                                 every run
+===================== ========================== ====================================== ======================================= ======================================================== ====================
 
 ff_hot_plow
 ~~~~~~~~~~~
 
-===================== ========================== ====================================== ======================================== ======================================================== ==================
-Row                   Figure                     Limit                                  Worst                                    Where                                                    Status
-===================== ========================== ====================================== ======================================== ======================================================== ==================
-s21                   s_params.s21_db            at least 11 dB                         13.2209 dB (2 values, 13.221 to 13.284)  iref_scale=1.2                                           met
-s21_stretch           s_params.s21_db            at least 14 dB (stretch, typical only) 13.2127 dB                               corner                                                   missed by 0.787 dB
-s11                   s_params.s11_db            at most -7 dB                          -12.4706 dB                              corner                                                   met
-k_min                 s_params.k_min             at least 1                             27.9441                                  corner                                                   met
-delta_max             s_params.delta_max         at most 1                              0.977904                                 corner                                                   met
-nf                    noise.nf_db                at most 4.5 dB                         3.44385 dB                               corner                                                   met
-nf_stretch            noise.nf_db                at most 3.5 dB (stretch, typical only) 3.44385 dB                               corner                                                   met
-core_current          trim.core_current_ma       3.84 to 4.16 mA                        3.97043 mA (3 values, 3.9704 to 4.0127)  iref_scale=1.0 temp=27 vdd=1.8                           met
-core_current_mismatch trim.core_current_ma       3.84 to 4.16 mA                        4.07444 mA (20 values, 3.9476 to 4.0744) iref_scale=1.2 temp=27 vdd=1.8 sample 2                  met
-supply_current        power_up.supply_current_ma at most 13 mA (typical only)           12.4506 mA                               corner                                                   met
-settle                power_up.settle_ns         at most 1000 ns                        498.427 ns                               corner                                                   met
-function_tt           function.gain_db           at least 11 dB (typical only)          13.2106 dB                               corner                                                   met
-function              function.gain_db           at least 11 dB                         13.2106 dB                               corner                                                   met
-trim_agreement        trim.code_difference       at most 0 (own row)                    0                                        corner                                                   met
-untrimmed_k_mismatch  trim.untrimmed_k           at most 0.01666 (own row)              0.0123238                                iref_scale=1.0 temp=27 vdd=1.8, sigma/mean of 30 samples met
-untrimmed_k_process   trim.untrimmed_k           0.99 to 1.03 (own row)                 1.00404                                  iref_scale=1.0 temp=27 vdd=1.8                           met
-no row                trim.core_current_ma       no limit                               3.9711 mA                                corner
-no row                trim.trim_code             no limit                               1 to 14                                  every run
-===================== ========================== ====================================== ======================================== ======================================================== ==================
+===================== ========================== ====================================== ======================================= ======================================================== ===================
+Row                   Figure                     Limit                                  Worst                                   Where                                                    Status
+===================== ========================== ====================================== ======================================= ======================================================== ===================
+s21                   s_params.s21_db            at least 11 dB                         12.9893 dB (2 values, 12.989 to 13.053) iref_scale=1.2                                           met
+s21_stretch           s_params.s21_db            at least 14 dB (stretch, typical only) 12.9824 dB                              corner                                                   missed by 1.02 dB
+s11                   s_params.s11_db            at most -7 dB                          -12.5713 dB                             corner                                                   met
+k_min                 s_params.k_min             at least 1                             27.4199                                 corner                                                   met
+delta_max             s_params.delta_max         at most 1                              0.977926                                corner                                                   met
+nf                    noise.nf_db                at most 4.5 dB                         3.54248 dB                              corner                                                   met
+nf_stretch            noise.nf_db                at most 3.5 dB (stretch, typical only) 3.54248 dB                              corner                                                   missed by 0.0425 dB
+core_current          trim.core_current_ma       3.84 to 4.16 mA                        3.97043 mA (3 values, 3.9704 to 4.0127) iref_scale=1.0 temp=27 vdd=1.8                           met
+core_current_mismatch trim.core_current_ma       3.84 to 4.16 mA                        3.9324 mA (20 values, 3.9324 to 4.0633) iref_scale=1.2 temp=27 vdd=1.8 sample 2                  met
+supply_current        power_up.supply_current_ma at most 13 mA (typical only)           12.6832 mA                              corner                                                   met
+settle                power_up.settle_ns         at most 1000 ns                        502.23 ns                               corner                                                   met
+function_tt           function.gain_db           at least 11 dB (typical only)          12.9804 dB                              corner                                                   met
+function              function.gain_db           at least 11 dB                         12.9804 dB                              corner                                                   met
+trim_agreement        trim.code_difference       at most 0 (own row)                    0                                       corner                                                   met
+untrimmed_k_mismatch  trim.untrimmed_k           at most 0.01666 (own row)              0.0143693                               iref_scale=1.0 temp=27 vdd=1.8, sigma/mean of 30 samples met
+untrimmed_k_process   trim.untrimmed_k           0.99 to 1.03 (own row)                 1.00404                                 iref_scale=1.0 temp=27 vdd=1.8                           met
+no row                trim.core_current_ma       no limit                               3.9711 mA                               corner
+no row                trim.trim_code             no limit                               0 to 15                                 every run
+===================== ========================== ====================================== ======================================= ======================================================== ===================
 
 ff_hot_phigh
 ~~~~~~~~~~~~
@@ -116,21 +116,21 @@ ff_hot_phigh
 ===================== ========================== ====================================== ======================================== ======================================================== ================
 Row                   Figure                     Limit                                  Worst                                    Where                                                    Status
 ===================== ========================== ====================================== ======================================== ======================================================== ================
-s21                   s_params.s21_db            at least 11 dB                         14.8992 dB (2 values, 14.899 to 14.932)  iref_scale=0.8                                           met
-s21_stretch           s_params.s21_db            at least 14 dB (stretch, typical only) 14.9345 dB                               corner                                                   met
-s11                   s_params.s11_db            at most -7 dB                          -11.7442 dB                              corner                                                   met
-k_min                 s_params.k_min             at least 1                             18.319                                   corner                                                   met
-delta_max             s_params.delta_max         at most 1                              0.977441                                 corner                                                   met
-nf                    noise.nf_db                at most 4.5 dB                         3.18781 dB                               corner                                                   met
-nf_stretch            noise.nf_db                at most 3.5 dB (stretch, typical only) 3.18781 dB                               corner                                                   met
+s21                   s_params.s21_db            at least 11 dB                         14.698 dB (2 values, 14.698 to 14.728)   iref_scale=0.8                                           met
+s21_stretch           s_params.s21_db            at least 14 dB (stretch, typical only) 14.7305 dB                               corner                                                   met
+s11                   s_params.s11_db            at most -7 dB                          -11.6863 dB                              corner                                                   met
+k_min                 s_params.k_min             at least 1                             17.7078                                  corner                                                   met
+delta_max             s_params.delta_max         at most 1                              0.977347                                 corner                                                   met
+nf                    noise.nf_db                at most 4.5 dB                         3.31094 dB                               corner                                                   met
+nf_stretch            noise.nf_db                at most 3.5 dB (stretch, typical only) 3.31094 dB                               corner                                                   met
 core_current          trim.core_current_ma       3.84 to 4.16 mA                        3.96824 mA (3 values, 3.9682 to 4.0167)  iref_scale=0.8 temp=27 vdd=1.8                           met
-core_current_mismatch trim.core_current_ma       3.84 to 4.16 mA                        4.06921 mA (20 values, 3.9472 to 4.0692) iref_scale=1.2 temp=27 vdd=1.8 sample 6                  met
-supply_current        power_up.supply_current_ma at most 13 mA (typical only)           12.2356 mA                               corner                                                   met
-settle                power_up.settle_ns         at most 1000 ns                        547.866 ns                               corner                                                   met
-function_tt           function.gain_db           at least 11 dB (typical only)          14.9319 dB                               corner                                                   met
-function              function.gain_db           at least 11 dB                         14.9319 dB                               corner                                                   met
+core_current_mismatch trim.core_current_ma       3.84 to 4.16 mA                        4.11239 mA (20 values, 3.9542 to 4.1124) iref_scale=1.2 temp=27 vdd=1.8 sample 2                  met
+supply_current        power_up.supply_current_ma at most 13 mA (typical only)           12.4657 mA                               corner                                                   met
+settle                power_up.settle_ns         at most 1000 ns                        560.131 ns                               corner                                                   met
+function_tt           function.gain_db           at least 11 dB (typical only)          14.7279 dB                               corner                                                   met
+function              function.gain_db           at least 11 dB                         14.7279 dB                               corner                                                   met
 trim_agreement        trim.code_difference       at most 0 (own row)                    0                                        corner                                                   met
-untrimmed_k_mismatch  trim.untrimmed_k           at most 0.01666 (own row)              0.012256                                 iref_scale=1.0 temp=27 vdd=1.8, sigma/mean of 30 samples met
+untrimmed_k_mismatch  trim.untrimmed_k           at most 0.01666 (own row)              0.0144024                                iref_scale=1.0 temp=27 vdd=1.8, sigma/mean of 30 samples met
 untrimmed_k_process   trim.untrimmed_k           0.99 to 1.03 (own row)                 1.04434                                  iref_scale=1.0 temp=27 vdd=1.8                           missed by 0.0143
 no row                trim.core_current_ma       no limit                               4.0032 mA                                corner
 no row                trim.trim_code             no limit                               0 to 13                                  every run
@@ -142,21 +142,21 @@ ff_cold_phigh
 ===================== ========================== ====================================== ======================================== ======================================================== ================
 Row                   Figure                     Limit                                  Worst                                    Where                                                    Status
 ===================== ========================== ====================================== ======================================== ======================================================== ================
-s21                   s_params.s21_db            at least 11 dB                         17.0933 dB (2 values, 17.093 to 17.12)   iref_scale=0.8                                           met
-s21_stretch           s_params.s21_db            at least 14 dB (stretch, typical only) 17.1233 dB                               corner                                                   met
-s11                   s_params.s11_db            at most -7 dB                          -11.1174 dB                              corner                                                   met
-k_min                 s_params.k_min             at least 1                             17.1833                                  corner                                                   met
-delta_max             s_params.delta_max         at most 1                              0.979338                                 corner                                                   met
-nf                    noise.nf_db                at most 4.5 dB                         1.87145 dB                               corner                                                   met
-nf_stretch            noise.nf_db                at most 3.5 dB (stretch, typical only) 1.87145 dB                               corner                                                   met
+s21                   s_params.s21_db            at least 11 dB                         16.5971 dB (2 values, 16.597 to 16.623)  iref_scale=0.8                                           met
+s21_stretch           s_params.s21_db            at least 14 dB (stretch, typical only) 16.6256 dB                               corner                                                   met
+s11                   s_params.s11_db            at most -7 dB                          -11.2061 dB                              corner                                                   met
+k_min                 s_params.k_min             at least 1                             17.4887                                  corner                                                   met
+delta_max             s_params.delta_max         at most 1                              0.978921                                 corner                                                   met
+nf                    noise.nf_db                at most 4.5 dB                         1.99018 dB                               corner                                                   met
+nf_stretch            noise.nf_db                at most 3.5 dB (stretch, typical only) 1.99018 dB                               corner                                                   met
 core_current          trim.core_current_ma       3.84 to 4.16 mA                        3.96824 mA (3 values, 3.9682 to 4.0167)  iref_scale=0.8 temp=27 vdd=1.8                           met
-core_current_mismatch trim.core_current_ma       3.84 to 4.16 mA                        4.06921 mA (20 values, 3.9472 to 4.0692) iref_scale=1.2 temp=27 vdd=1.8 sample 6                  met
-supply_current        power_up.supply_current_ma at most 13 mA (typical only)           12.6416 mA                               corner                                                   met
-settle                power_up.settle_ns         at most 1000 ns                        576.234 ns                               corner                                                   met
-function_tt           function.gain_db           at least 11 dB (typical only)          17.1198 dB                               corner                                                   met
-function              function.gain_db           at least 11 dB                         17.1198 dB                               corner                                                   met
+core_current_mismatch trim.core_current_ma       3.84 to 4.16 mA                        4.11239 mA (20 values, 3.9542 to 4.1124) iref_scale=1.2 temp=27 vdd=1.8 sample 2                  met
+supply_current        power_up.supply_current_ma at most 13 mA (typical only)           12.9474 mA                               corner                                                   met
+settle                power_up.settle_ns         at most 1000 ns                        590.654 ns                               corner                                                   met
+function_tt           function.gain_db           at least 11 dB (typical only)          16.6222 dB                               corner                                                   met
+function              function.gain_db           at least 11 dB                         16.6222 dB                               corner                                                   met
 trim_agreement        trim.code_difference       at most 0 (own row)                    0                                        corner                                                   met
-untrimmed_k_mismatch  trim.untrimmed_k           at most 0.01666 (own row)              0.012256                                 iref_scale=1.0 temp=27 vdd=1.8, sigma/mean of 30 samples met
+untrimmed_k_mismatch  trim.untrimmed_k           at most 0.01666 (own row)              0.0144024                                iref_scale=1.0 temp=27 vdd=1.8, sigma/mean of 30 samples met
 untrimmed_k_process   trim.untrimmed_k           0.99 to 1.03 (own row)                 1.04434                                  iref_scale=1.0 temp=27 vdd=1.8                           missed by 0.0143
 no row                trim.core_current_ma       no limit                               4.0175 mA                                corner
 no row                trim.trim_code             no limit                               0 to 13                                  every run
@@ -166,8 +166,10 @@ Missed rows
 -----------
 
 - untrimmed_k_process at ss_cold_plow: 0.977422 against 0.99 to 1.03, missed by 0.0126, an own row.
+- nf_stretch at ss_hot_plow: 3.50516 dB against at most 3.5 dB, missed by 0.00516 dB, a limit of the typical corner only.
 - untrimmed_k_process at ss_hot_plow: 0.977422 against 0.99 to 1.03, missed by 0.0126, an own row.
-- s21_stretch at ff_hot_plow: 13.2127 dB against at least 14 dB, missed by 0.787 dB, a limit of the typical corner only.
+- s21_stretch at ff_hot_plow: 12.9824 dB against at least 14 dB, missed by 1.02 dB, a limit of the typical corner only.
+- nf_stretch at ff_hot_plow: 3.54248 dB against at most 3.5 dB, missed by 0.0425 dB, a limit of the typical corner only.
 - untrimmed_k_process at ff_hot_phigh: 1.04434 against 0.99 to 1.03, missed by 0.0143, an own row.
 - untrimmed_k_process at ff_cold_phigh: 1.04434 against 0.99 to 1.03, missed by 0.0143, an own row.
 

@@ -170,3 +170,20 @@ def test_runs_without_netlists_fail(tmp_path, capsys):
          f"runs in {tmp_path}/runs/ff_hot_plow_noise/spec")
     assert run(folder, tmp_path / "crossings.rst") == 1
     assert "no netlists found for ff_hot_plow_noise" in capsys.readouterr().err
+
+
+def test_extracted_netlists_are_named(tmp_path):
+    folder = copy_logs(tmp_path)
+    for path in folder.glob("*.log"):
+        run_folder = tmp_path / "runs" / path.stem / "spec"
+        netlists = run_folder.parent / "netlists"
+        netlists.mkdir(parents=True)
+        (netlists / "lna_macro.spice").write_text("* lna_macro, extracted by Magic\n.subckt lna_macro a b\n.ends\n")
+        lines = [f"Not a sign-off. Configured netlists; runs in {run_folder}" if line.startswith("Not a sign-off")
+                 else line for line in path.read_text().splitlines()]
+        path.write_text("\n".join(lines) + "\n")
+    page = tmp_path / "crossings.rst"
+    assert run(folder, page) == 0
+    text = page.read_text()
+    assert "Every figure on this page comes from the extracted layout (capacitance only) of lna_macro." in text
+    assert "schematic of" not in text

@@ -267,6 +267,9 @@ def page(config_path, crossings, logs, specs, problems):
         if "lna_core" in schematic:
             out[-1] += (" Extraction adds capacitance at d1 and d2, so run the crossings again once the drawn "
                         "blocks are in the sign-off configuration.")
+    elif drawn := extracted_cells(logs):
+        out.append(f"Every figure on this page comes from the extracted layout (capacitance only) of "
+                   f"{', '.join(drawn[:-1]) + ' and ' * (len(drawn) > 1) + drawn[-1]}.")
     else:
         out.append(f"The logs name these netlists: {'; '.join(netlists)}.")
     out.append("")

@@ -4,80 +4,114 @@ This is a low-noise amplifier hard macro for the 2.40 to 2.48 GHz receiver of a 
 microcontroller, on SKY130 (sky130A, nfet_01v8). It is an inductively degenerated cascode with a
 series coil Lx between M1 and M2, a bias replica fed by a cascode mirror with a 4-bit trim DAC, and a
 source follower that drives the 50 ohm mixer input. A pd pin powers it down. The circuits are
-hand-written SPICE subcircuits in ip/, and the benches are plain ngspice decks in benches/.
+hand-written SPICE subcircuits in ip/, the layouts are Magic Tcl scripts in layout/, and the benches
+are plain ngspice decks in benches/.
+
+The macro you place is lna_macro, 406.8 um by 187.2 um. It holds the three drawn blocks, the MIM
+capacitors, Rg, Rd and the wiring between them. The four coils are not drawn. They connect between
+the macro's coil pins, and the cell lna (ip/lna.spice) shows how: Lg from gate_in to g1, Ls from s1
+to vss, Lx from d1 to s2 and Ld from vdd_core to d2. Each is a lumped model with a Q of 10.
 
 ```
-            Cin   Lg                       Ld || Rd
- rfin ──┤├──┬──OOO── M1 ──OOO Lx── M2 ──┬──OOO── vdd_core
-            │        │ Ls              │
-           Rg       OOO               d2 ──> lna_sf (M3 follower, M4 sink) ── Cout ──> rfout
-            │        │
-           vg1      vss
-            │
- iref, trim[3:0], pd ──> lna_bias ──> replica M1B, M2B in lna_core ──> vg1, vg2, vsf
+                Cin
+ rfin ──────────┤├──┬──o gate_in ─Lg─ g1 o── M1 ──o d1 ─Lx─ s2 o── M2 ──o d2 ─Ld─ vdd_core
+                    │                        │                         │
+                    Rg                       o s1 ─Ls─ vss             ├── Rd ── vdd_core
+                    │                                                  │
+                   vg1                                                 └── lna_sf ──┤├── rfout
+                                                                        (M3, M4)    Cout
+ iref, trim[3:0], pd ──> lna_bias ──> vg1 (replica M1B, M2B in lna_core), vg2, vsf
 ```
+
+Everything in the diagram but the four coils is drawn in lna_macro, and o marks a coil pin of the
+macro. vss and vdd_core are pins of the macro as well.
 
 ## Results
 
-lna_core and lna_bias are drawn in Magic and simulated from their extracted layouts (capacitance
-only), with the coils, the MIM capacitors, Rg, Rd and the top-level wires from the schematic of the
-top cell. lna_sf is not drawn and is simulated from its schematic. Every figure below comes from the
-release run of 2026-12-22 on commit c32777c, `signoff run signoff/lna.toml --release` over the four
-corners, except the two block rows, which come from the same run of signoff/lna_core.toml and
-signoff/lna_bias.toml. All three ended with SIGNOFF PASS. doc/datasheet.rst gives every row at every
-corner.
+Every row of the LNA is simulated on the whole macro extracted by Magic (capacitance only), with the
+lumped coils and M1's gate-resistance estimate outside it. The figures below come from the release
+runs of 2026-12-23 on commit 43f41fc: `signoff run signoff/lna.toml --release` over the four
+corners, and the same for the four drawn cells' own configurations (lna_core, lna_bias, lna_sf and
+lna_macro). All five ended with SIGNOFF PASS. doc/datasheet.rst gives every row at every corner.
 
 | Row | Specification | tt | Worst | Worst at | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, iref 0.8 and 1.2 | at least 11 dB | 15.32 dB | 15.30 dB | ff_cold | extracted core and bias | s_params |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -13.39 dB | -11.53 dB | ff_cold | extracted core and bias | s_params |
-| Rollett K, 0.1 to 10 GHz | above 1 | 22.9 | 20.3 | ss_cold | extracted core and bias | s_params |
-| abs(delta), 0.1 to 10 GHz | below 1 | 0.978 | 0.979 | ff_cold | extracted core and bias | s_params |
-| NF, 2.40 to 2.48 GHz | at most 4.5 dB | 2.73 dB | 3.18 dB | ss_hot | extracted core and bias | noise |
-| Core current after trim, iref 0.8 to 1.2, 27 C | 3.84 to 4.16 mA | 3.980 to 4.007 mA | 4.035 mA | ss_cold | extracted core and bias | trim |
-| Core current after trim, 10 mismatch samples | 3.84 to 4.16 mA | 3.931 to 4.060 mA | 3.931 mA | tt | extracted core and bias | trim |
-| Supply current, vdd and vdd_core | at most 13 mA | 12.71 mA | | | extracted core and bias | power_up |
-| Settling after pd falls, to 2% | at most 1 us | 522 ns | 584 ns | ss_cold | extracted core and bias | power_up |
-| Gain, 2.44 GHz tone in transient | at least 11 dB | 15.30 dB | 15.29 dB | ff_cold | extracted core and bias | function |
-| S11 of the block row core_s11 | at most -7 dB | | -11.55 dB | ff_cold | extracted core | core_match |
+| S21 at 2.44 GHz, iref 0.8 to 1.2 | at least 11 dB | 15.14 to 15.17 dB | 14.79 dB | ff_cold | extracted macro | s_params |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -13.31 dB | -11.79 dB | ff_cold | extracted macro | s_params |
+| Rollett K, 0.1 to 10 GHz | above 1 | 22.0 | 19.5 | ss_cold | extracted macro | s_params |
+| abs(delta), 0.1 to 10 GHz | below 1 | 0.978 | 0.978 | ff_cold | extracted macro | s_params |
+| NF, 2.40 to 2.48 GHz | at most 4.5 dB | 2.85 dB | 3.33 dB | ss_hot | extracted macro | noise |
+| Core current after trim, iref 0.8 to 1.2, 27 C | 3.84 to 4.16 mA | 3.980 to 4.007 mA | 4.035 mA | ss_cold | extracted macro | trim |
+| Core current after trim, 10 mismatch samples | 3.84 to 4.16 mA | 3.949 to 4.075 mA | 4.075 mA | tt | extracted macro | trim |
+| Supply current, vdd and vdd_core | at most 13 mA | 12.69 mA | | | extracted macro | power_up |
+| Settling after pd falls, to 2% | at most 1 us | 531 ns | 597 ns | ss_cold | extracted macro | power_up |
+| Gain, 2.44 GHz tone in transient | at least 11 dB | 15.14 dB | 14.78 dB | ff_cold | extracted macro | function |
+| IIP3, two-tone run of the model | at least -12 dBm | -3.68 dBm | -5.27 dBm | ss_cold | model, a1 and a3 from the schematic | linearity |
+| Model S21 against .sp on the transistors | at most 0.5 dB | 0.033 dB | 0.052 dB | ss_cold | model against the extracted macro | linearity |
+| S11 of the block row macro_s11 | at most -7 dB | -13.31 dB | -11.79 dB | ff_cold | extracted macro | macro_match |
+| S11 of the block row core_s11 | at most -7 dB | -13.31 dB | -11.80 dB | ff_cold | extracted core | core_match |
 | DAC step error, row dac_steps | at most 0.5 LSB | 0.29 LSB | 0.31 LSB | ff_cold | extracted bias | dac |
-| IIP3, two-tone run of the model | at least -12 dBm | -3.69 dBm | -5.23 dBm | ss_cold | model, a1 and a3 from the schematic | linearity |
-| Model S21 against .sp on the transistors | at most 0.5 dB | 0.028 dB | 0.047 dB | ss_cold | model against extracted core and bias | linearity |
+| S21 of the block row follower_s21 | at least 11 dB | 14.89 dB | 14.55 dB | ff_cold | extracted follower | follower_gain |
 
 NF is taken with a noiseless source resistor as F = 1 + inoise^2 / (4 k 290 K 50 ohm), because a
 resistor's own temperature setting gives the wrong noise temperature in ngspice 45.
 
-The stretch rows read S21 15.30 dB (at least 14 dB) and NF 2.73 dB (at most 3.5 dB) at tt. The own
+The stretch rows read S21 15.14 dB (at least 14 dB) and NF 2.85 dB (at most 3.5 dB) at tt. The own
 rows of the bias read an untrimmed k of 1.004 to 1.011 over tt, ss_cold and ff_cold (0.99 to 1.03),
-a mismatch spread of k of 1.28% sigma over 30 samples (at most 1.67%), and equal codes from the
-production procedure and the plain-deck search. The sign-off tool marks every row of
-signoff/lna.toml as met on the schematic, because lna_sf has no layout.
+a mismatch spread of k of 1.50% sigma over 30 samples (at most 1.67%), and equal codes from the
+production procedure and the plain-deck search.
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -40 C) and ff_cold
 (1.9 V, -40 C), with the passives high at the slow corners and low at the fast one. The crossings
 between them are run outside CI with `make crossings` and recorded in doc/crossings.rst.
 
-The linearity bench trims the schematic, sweeps one 2.44 GHz tone in six levels from -40 dBm to
-10 dB under the input 1 dB compression point (-15.0 dBm at tt, -16.8 dBm at ss_cold), fits a1, a3
-and a5 to the fundamental and runs the real-number model (model/lna.sv) in Icarus for a two-tone
-IIP3 and its S21. The schematic of the drawn blocks carries one device a finger and their extracted
-wiring, because the kit's body network is per instance (doc/notes/schematic_body_network.rst).
+The linearity bench trims the schematic of the macro, sweeps one 2.44 GHz tone in six levels from
+-40 dBm to 10 dB under the input 1 dB compression point (-15.1 dBm at tt, -17.1 dBm at ss_cold), fits
+a1, a3 and a5 to the fundamental and runs the real-number model (model/lna.sv) in Icarus for a
+two-tone IIP3 and its S21. The swept schematic has one device a finger, because the kit's body
+network is per instance (doc/notes/schematic_body_network.rst), and carries every capacitance of
+the extracted macro on the level of the schematic that holds both its nets (benches/wiring.py).
 
-## Drawn blocks
+## Drawn cells
 
-| Block | Area | Wiring capacitance | Layout |
+| Cell | Area | Wiring capacitance | Layout |
 |---|---|---|---|
-| lna_core | 2,562 um2 (65.3 um by 39.2 um) | 374 fF | layout/lna_core.tcl, doc/lna_core.png |
-| lna_bias | 32,849 um2 (309.6 um by 106.1 um) | 4,042 fF | layout/lna_bias.tcl, doc/lna_bias.png |
+| lna_core | 2,562 um2 (65.3 um by 39.2 um) | 447 fF | layout/lna_core.tcl, doc/lna_core.png |
+| lna_bias | 32,849 um2 (309.8 um by 106.0 um) | 4,043 fF | layout/lna_bias.tcl, doc/lna_bias.png |
+| lna_sf | 780 um2 (50.2 um by 15.6 um) | 141 fF | layout/lna_sf.tcl, doc/lna_sf.png |
+| lna_macro | 76,144 um2 (406.8 um by 187.2 um) | 5,967 fF, the blocks' own included | layout/lna_macro.tcl, doc/lna_macro.png |
 
-The figures are from `signoff run signoff/lna_core.toml` and `signoff run signoff/lna_bias.toml`.
-Both blocks pass the kit's KLayout DRC deck and Magic's full rules with zero errors and match their
-schematics in LVS. In lna_core the replica M1B is spread through M1 in groups of 8 to 3 about the
-row's centre and M2B through M2 in groups of 4 to 3, with dummies at both ends of each row, and every
-gate finger is contacted at both ends. In lna_bias the 25 reference devices and the 40 DAC units
-form one interleaved nfet array with dummies, and each output of the pfet mirror is spread across
-its array. The kit's nfet model has no gate resistance, so the top cell carries the gate resistance
-of M1 (4.2 ohm) and M3 (16.7 ohm), computed from the drawn fingers, as estimates.
+The areas and wiring capacitances are the figures of the release runs of the cells' own
+configurations. Every cell passes the kit's KLayout DRC deck and Magic's full rules with zero errors
+and matches its schematic in LVS. In lna_core the replica M1B is spread through M1 in groups of 8 to
+3 about the row's centre and M2B through M2 in groups of 4 to 3, with dummies at both ends of each
+row, and every gate finger is contacted at both ends. g1 runs on met4 straps over both gate ends. In
+lna_bias the 25 reference devices and the 40 DAC units form one interleaved nfet array with dummies,
+and each output of the pfet mirror is spread across its array. lna_sf places M3 (32 fingers of 5 um)
+beside the sink M4 (50 fingers of 2 um, the width of the vsf diode's finger).
+
+In lna_macro the MIM capacitors are arrays of equal units, because the kit's generator draws at most
+30 um by 30 um. Rg takes vg1 from M1B's gate bus on a wire that carries no current, and the
+replica's source bank returns to the ground pin of Ls on its own met4 plate, so neither reference
+sees the replica's 1.5 mA or the follower's return. The bias nets are kept apart from the RF nets by
+grounded met3 and met4 shields.
+
+The kit's nfet model has no gate resistance and the extraction adds none, so the cell lna carries
+M1's as an estimate: 5.7 ohm for the fingers, their poly contacts and the met4 straps. M3's estimate
+(7 ohm) cannot sit inside the extracted macro. A schematic run with and without it moves S21 by
+0.01 dB and NF by 0.02 dB (doc/notes/follower_gate_resistance.rst).
+
+## Current density
+
+DRC and LVS do not see current density, so `make current-density` checks every drawn path that
+carries more than 0.29 mA against the kit's technology LEF limits at Tj = 90 C. It takes the branch
+currents from an operating point after the trim at each corner (benches/branch_currents.sp), solves
+the DC current flow of each net on a grid, feeds each finger strip its share and compares every metal
+piece and via array with its limit at the corner that draws the most. li1 and licon have no limit in
+the kit and are not checked. The check also prints the IR drop along the two sensed references: 0.000
+mV from Rg's tap to M1B's gates, and 0.384 mV on average (0.430 mV at most) along the replica's
+ground from its source bank to the ground end of Ls, at 1.5 mA (`make current-density` on commit
+43f41fc).
 
 ## Pins
 
@@ -90,7 +124,14 @@ of M1 (4.2 ohm) and M3 (16.7 ohm), computed from the drawn fingers, as estimates
 | pd | input | power-down, active high |
 | vdd_core | supply | supply of the load Ld and Rd, tied to vdd in the application and read by the trim |
 | vdd | supply | 1.7 to 1.9 V |
-| vss | ground | |
+| vss | ground | also the ground end of Ls, a pin beside s1 |
+| gate_in | coil | Lg's input end, at the junction of Cin and Rg |
+| g1 | coil | Lg's gate end, M1's gate |
+| s1 | coil | Ls's upper end, M1's source |
+| d1, s2 | coil | the two ends of Lx, M1's drain and M2's source |
+| d2 | coil | Ld's lower end, M2's drain, beside Rd and the follower's gate |
+
+The coil pins expect Lg 5.5 nH, Ls 1.4 nH, Lx 2.5 nH and Ld 8 nH, each with a Q of 10 at 2.44 GHz.
 
 ## Trim
 
@@ -110,27 +151,23 @@ You need these tools on PATH, with the sky130A kit under $PDK_ROOT:
 - ngspice 45 with libngspice (/usr/local/lib/libngspice.so).
 - Magic 8.3 (the layout scripts and the extraction), netgen and KLayout (DRC and LVS in sign-off).
 - Icarus Verilog 13 (iverilog and vvp) for the real-number model and its testbench.
-- Python 3 with scikit-rf, NumPy, matplotlib and pytest.
+- Python 3 with scikit-rf, NumPy, SciPy, matplotlib and pytest, and the klayout module.
 
 Two commands set up and run everything:
 
 | Command | What it does |
 |---|---|
 | `make` | draws the layouts, then runs every bench at tt and prints its rows |
-| `make test` | runs the unit tests and the model testbench, draws the layouts, then runs `signoff run` on signoff/lna.toml, signoff/lna_core.toml and signoff/lna_bias.toml |
+| `make test` | runs the unit tests and the model testbench, draws the layouts, checks their current density, writes the macro's wiring for the block configurations, then runs `signoff run` on the five configurations of signoff/ |
 
-CI runs .ci/run, which installs the Python packages and calls `make test`. All three configurations
+CI runs .ci/run, which installs the Python packages and calls `make test`. All five configurations
 end with SIGNOFF PASS, and so do their release runs. Two planted circuit faults in signoff/lna.toml
 are caught there (a half-width vsf mirror device in the bias schematic by model_s21, Rd wired to vss
-by the supply current), and one layout fault in signoff/lna_core.toml by LVS. signoff/pending holds
-one item of the project's own, the untrimmed k at two crossings of the corners, which no row of the
-specification depends on (doc/notes/crossing_replica_source_corner.rst).
+in the macro's schematic and layout by the supply current). Two layout faults are caught as well:
+M1B's gate via on g1 by LVS of lna_core, and a single cut on the vg1 stub of lna_bias by the
+current-density check. signoff/pending lists the open items, each with its reason.
 
-In a fresh clone of commit e08ba1e on 8 cores, with an empty HOME, .ci/run took 10 min 12 s, of
-which `make test` took 607 s: the unit tests 35 s, the model testbench and the layouts a few seconds,
-signoff/lna.toml about 520 s (387 s of rows, where the trim bench with its mismatch samples and the
-linearity bench at 210 to 220 s of CPU a corner are most of it, and 133 s for the two planted
-faults), and the two block configurations about 50 s together.
+CI_TIME_PARAGRAPH
 
 Design runs outside CI:
 
