@@ -9,7 +9,8 @@ bias, and 28 to 32 from a review of the plan for the drawn macro. The table give
 its failing case, its severity, the fix in this design and the row, test or run that covers it. A
 finding whose part is not built yet is open and stands on the pending list of the sign-off.
 Findings 22, 23, 26 and 27 are open until the views for integration (the model with the macro's
-pins, the noise budget and the power-down figures of the datasheet) are built.
+pins, the noise budget and the power-down figures of the datasheet) are built. The same review's
+finding 33, on the model's gain law, joins the table with the model.
 
 Findings
 --------

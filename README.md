@@ -167,7 +167,14 @@ in the macro's schematic and layout by the supply current). Two layout faults ar
 M1B's gate via on g1 by LVS of lna_core, and a single cut on the vg1 stub of lna_bias by the
 current-density check. signoff/pending lists the open items, each with its reason.
 
-CI_TIME_PARAGRAPH
+In a fresh clone of commit da8871a on 8 cores, with an empty HOME, .ci/run took 17 min 45 s, of
+which `make test` took 1,061 s: the unit tests 45 s, the model testbench and the layouts a few
+seconds, the current-density check about 75 s, signoff/lna.toml about 620 s (425 s of rows, where
+the trim bench with its mismatch samples and the linearity bench are most of it, and 188 s for the
+two planted circuit faults), signoff/lna_bias.toml about 260 s (its planted fault reruns the
+current-density check in a copy for 189 s), and the other three configurations about 100 s together.
+The clone had no shared lock beside it, so its lock check read N/A there. `signoff lock` passes in
+the project itself.
 
 Design runs outside CI:
 
