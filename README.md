@@ -168,13 +168,12 @@ M1B's gate via on g1 by LVS of lna_core, and a single cut on the vg1 stub of lna
 current-density check. signoff/pending lists the open items, each with its reason.
 
 In a fresh clone of commit da8871a on 8 cores, with an empty HOME, .ci/run took 17 min 45 s, of
-which `make test` took 1,061 s: the unit tests 45 s, the model testbench and the layouts a few
-seconds, the current-density check about 75 s, signoff/lna.toml about 620 s (425 s of rows, where
-the trim bench with its mismatch samples and the linearity bench are most of it, and 188 s for the
-two planted circuit faults), signoff/lna_bias.toml about 260 s (its planted fault reruns the
-current-density check in a copy for 189 s), and the other three configurations about 100 s together.
-The clone had no shared lock beside it, so its lock check read N/A there. `signoff lock` passes in
-the project itself.
+which `make test` took 1,061 s. The unit tests took 45 s. The sign-off logs give the longest items:
+for signoff/lna.toml 425 s of rows (the trim bench with its mismatch samples and the linearity
+bench are most of it) and 188 s for the two planted circuit faults, and for signoff/lna_bias.toml
+189 s for its planted fault, which reruns the current-density check in a copy. The current-density
+check itself took 75 s in a run of its own. The clone had no shared lock beside it, so its lock
+check read N/A there, and `signoff lock` passes in the project itself.
 
 Design runs outside CI:
 
