@@ -51,7 +51,7 @@ current-density: $(BLOCKS:%=build/layout/%.gds)
 	  signoff sim benches/design/currents.toml branch_currents --corner $$corner --schematic -j 1 --out build/currents/$$corner \
 	    > build/currents/$$corner.log 2>&1 || { cat build/currents/$$corner.log; exit 1; }; \
 	done
-	$(PYTHON) benches/current_density.py build/currents --macro
+	$(PYTHON) benches/current_density.py build/currents
 
 # Typical corner, every bench, then the table of rows
 typical: layout wiring

@@ -284,10 +284,9 @@ def main(argv=None):
     parser.add_argument("currents", help="folder of the branch_currents runs, one subfolder a corner")
     parser.add_argument("--layout", default="build/layout", help="folder of the GDS files")
     parser.add_argument("--pitch", type=float, default=0.05, help="grid pitch in um")
-    parser.add_argument("--macro", action="store_true", help="check the drawn macro's wiring too")
     options = parser.parse_args(argv)
-    paths = PATHS + (MACRO_PATHS if options.macro else [])
-    senses = SENSES + (MACRO_SENSES if options.macro else [])
+    paths = PATHS + MACRO_PATHS
+    senses = SENSES + MACRO_SENSES
     try:
         passed = run(options.layout, options.currents, paths=paths, senses=senses, pitch=options.pitch)
     except CheckError as error:
