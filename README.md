@@ -167,7 +167,7 @@ in the macro's schematic and layout by the supply current). Two layout faults ar
 M1B's gate via on g1 by LVS of lna_core, and a single cut on the vg1 stub of lna_bias by the
 current-density check. signoff/pending lists the open items, each with its reason.
 
-In a fresh clone of commit ba98fe8 on 8 cores, with a copy of the shared lock beside it and an
+In a fresh clone of commit ba98fe8 on 8 cores, with a copy of the lock beside it and an
 empty HOME, .ci/run took 16 min 52 s, of which `make test` took 1,007 s. The unit tests took 39 s.
 The sign-off logs give the longest items: for signoff/lna.toml 412 s of rows (the trim bench with
 its mismatch samples and the linearity bench are most of it) and 151 s for the two planted circuit
