@@ -67,11 +67,12 @@ test: unit model-check current-density signoff
 unit:
 	$(PYTHON) -m pytest -v tests
 
-# Model testbench at its defaults, then at a1 = 5.6 and a3 = +3.0
+# Model testbench at its defaults, then with a higher gain, an expanding a3 and another code
 model-check:
 	@mkdir -p build/model
 	iverilog -g2012 -s lna_tb -o build/model/default.vvp model/lna.sv model/lna_tb.sv
-	iverilog -g2012 -s lna_tb -P lna_tb.A1=5.6 -P lna_tb.A3=+3.0 -o build/model/second.vvp model/lna.sv model/lna_tb.sv
+	iverilog -g2012 -s lna_tb -P lna_tb.GAIN_REF=8.0 -P lna_tb.A3=+250.0 -P lna_tb.CODE=12 -P lna_tb.HELD_CODE=3 \
+	  -o build/model/second.vvp model/lna.sv model/lna_tb.sv
 	@for run in default second; do \
 	  echo "== model testbench, $$run"; \
 	  (cd build/model && vvp -n $$run.vvp > $$run.log 2>&1) || { cat build/model/$$run.log; exit 1; }; \

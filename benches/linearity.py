@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import linearity_fit as fit  # noqa: E402
+from benches import model_fit  # noqa: E402
 from benches import wiring  # noqa: E402
 from model.run_model import ModelError, run_model  # noqa: E402
 from trim import tester  # noqa: E402
@@ -22,14 +23,27 @@ from trim.tester import TesterError, existing_file, read_environment, read_searc
 
 BENCH = ROOT / "benches" / "lna_bench.inc"
 SEARCH = ROOT / "benches" / "trim_search.inc"
+POWER_UP = ROOT / "benches" / "power_up.inc"
 TOP = ROOT / "ip" / "lna.spice"
 
 RING_IN_S = 8e-9
 JOBS = 2
 LOADS = ["Rmixer rfout 0 50", "Cmixer rfout 0 0.3p"]
+SINK_FINGERS = 50
 
-# Two-tone level of the model against its own intercept, so the testbench's formula check holds
-MODEL_TONE_BELOW_IIP3_DB = 30.0
+# The band sweep has 10 MHz steps, so 2.0, 2.44 and 3.0 GHz are its points 0, 44 and 100
+BAND_SWEEP = "sp lin 101 2.0e9 3.0e9"
+BAND_POINTS = {"band_low": 0, "tone": 44, "band_high": 100}
+
+# Cases of the gain law on the extracted macro: codes at the run's reference, and the held code
+# at 0.8 and 1.2 of it
+CODE_CASES = {"code_0": 0, "code_7": 7, "code_15": 15}
+IREF_CASES = {"iref_low": 0.8, "iref_high": 1.2}
+
+# Two-tone level of the model, low enough against its own intercept that the fifth-order terms of
+# the follower's clip stay out of the testbench's formula check
+MODEL_TONE_DBM = -60.0
+MODEL_TONE_BELOW_IIP3_DB = 50.0
 
 
 class BenchError(Exception):
@@ -38,12 +52,13 @@ class BenchError(Exception):
 
 # Decks
 
-def deck_text(title, run, cells, lines, control, code=None):
+def deck_text(title, run, cells, lines, control, code=None, pd_low=True):
     includes = [run.header, cells, TOP, BENCH]
     params = f".param vdd={run.vdd!r} iref_scale={run.iref_scale!r}"
     if code is not None:
         params += f" code={code}"
-    return "\n".join([title, *(f'.include "{path}"' for path in includes), "Vpd pd 0 0", *lines,
+    pd = ["Vpd pd 0 0"] if pd_low else []
+    return "\n".join([title, *(f'.include "{path}"' for path in includes), *pd, *lines,
                       *control, params, ".end"]) + "\n"
 
 
@@ -52,14 +67,54 @@ def trim_deck(run, cells):
                      ["Rsource rfin 0 50", *LOADS], [f'.include "{SEARCH}"'])
 
 
+PORTS = ["Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
+         "Cmixer rfout 0 0.3p"]
+
+
+def band_lines(suffix):
+    lines = [BAND_SWEEP]
+    for name, index in BAND_POINTS.items():
+        lines += [f"let {name}_{suffix} = db(s_2_1[{index}])", f"print {name}_{suffix}"]
+    return lines
+
+
+def tone_lines(name, changes):
+    lines = [f"alterparam {change}" for change in changes]
+    return lines + ["reset", f"sp lin 1 {fit.TONE_HZ!r} {fit.TONE_HZ!r}", f"let {name} = db(s_2_1)", f"print {name}"]
+
+
 def sp_deck(run):
+    # The trim search leaves its code in trim_best, and each reset keeps the corner's temperature
     control = [f'.include "{SEARCH}"', ".control", "op",
                "let meas_vdd = v(vdd)", "let meas_temp = v(meas_temp)", "print meas_vdd meas_temp",
-               f"sp lin 1 {fit.TONE_HZ!r} {fit.TONE_HZ!r}",
-               "let s21_sp_db = db(s_2_1)", "print s21_sp_db", ".endc"]
-    ports = ["Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
-             "Cmixer rfout 0 0.3p"]
-    return deck_text("* LNA linearity, S21 of the extracted blocks", run, run.netlist, ports, control)
+               *band_lines("sp_db"), "let s21_sp_db = tone_sp_db", "print s21_sp_db"]
+    for name, code in CODE_CASES.items():
+        control += tone_lines(f"{name}_sp_db", [f"code={code}"])
+    for name, scale in IREF_CASES.items():
+        control += tone_lines(f"{name}_sp_db", ["code=$&trim_best", f"iref_scale={scale * run.iref_scale!r}"])
+    control.append(".endc")
+    return deck_text("* LNA linearity, S21 of the extracted macro", run, run.netlist, PORTS, control)
+
+
+def model_deck(run, cells, code):
+    # The follower's sink is read finger by finger, as the schematic draws it
+    sink = " ".join(str(finger) for finger in range(1, SINK_FINGERS + 1))
+    control = [".control", "op",
+               "let meas_vdd = v(vdd)", "let meas_temp = v(meas_temp)", "print meas_vdd meas_temp",
+               "let current = -i(vcore)", "let sink_current = 0", f"foreach finger {sink}",
+               "let sink_current = sink_current + @m.xlna.xmacro.xsf.xm4_{$finger}.msky130_fd_pr__nfet_01v8[id]",
+               "end", "print current sink_current", *band_lines("db")]
+    for name, changed in (("code_0", 0), ("code_15", 15)):
+        control += [f"alterparam code={changed}", "reset", "op", f"let {name}_current = -i(vcore)",
+                    f"print {name}_current", f"sp lin 1 {fit.TONE_HZ!r} {fit.TONE_HZ!r}",
+                    f"let {name}_db = db(s_2_1)", f"print {name}_db"]
+    control.append(".endc")
+    return deck_text("* LNA linearity, model readings on the schematic", run, cells, PORTS, control, code)
+
+
+def power_up_deck(run, cells, where):
+    return deck_text(f"* LNA linearity, power-up of the {where}", run, cells, [],
+                     [f'.include "{POWER_UP}"'], pd_low=False)
 
 
 def level_deck(run, cells, code, level_dbm):
@@ -155,20 +210,33 @@ def write_results(run, results, staircase, figures):
     (run.folder / "fit.json").write_text(json.dumps({"corner": run.corner, **figures}, indent=2) + "\n")
 
 
+def read_figures(output, names, where):
+    return {name: printed(output, name, where) for name in names}
+
+
+def read_power_up(job, run, where):
+    output = job.result()
+    check_conditions(output, run, f"of the power-up of the {where}")
+    trim_code(output, run.folder / f"power_up_{where.split()[-1]}" / "power_up.log")
+    return read_figures(output, ("half_ns", "settle_ns"), f"the power-up of the {where}")
+
+
 def measure(run, environ):
     start = time.time()
     cells = schematic_cells(run)
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
 
-        # Trim the schematic, and take S21 of the extracted blocks after their own trim
+        # Trim the schematic, and take S21 of the extracted macro after its own trim
         trim_job = pool.submit(simulate, run.folder / "trim", "trim", trim_deck(run, cells), environ)
         sp_job = pool.submit(simulate, run.folder / "sp", "sp", sp_deck(run), environ)
+
+        # Time the power-up of both, the schematic for the model and the extracted macro to check it
+        power_jobs = {where: pool.submit(simulate, run.folder / f"power_up_{where.split()[-1]}", "power_up",
+                                         power_up_deck(run, netlist, where), environ)
+                      for where, netlist in (("schematic", cells), ("extracted macro", run.netlist))}
         code = trim_code(trim_job.result(), run.folder / "trim" / "trim.log")
-        sp_output = sp_job.result()
-        check_conditions(sp_output, run, "of the S21 run")
-        sp_code = trim_code(sp_output, run.folder / "sp" / "sp.log")
-        s21_sp = printed(sp_output, "s21_sp_db", "the S21 run")
-        print(f"trim code {code} on the schematic, {sp_code} on the extracted blocks", flush=True)
+        model_job = pool.submit(simulate, run.folder / "model_readings", "model_readings",
+                                model_deck(run, cells, code), environ)
 
         # Sweep the first staircase and the compression levels
         first = fit.staircase_levels(fit.STAIRCASE_TOP_DBM + fit.COMPRESSION_MARGIN_DB)
@@ -184,6 +252,23 @@ def measure(run, environ):
         if missing:
             print(f"compression at {p1db:.2f} dBm moves the staircase to {staircase}", flush=True)
             results.update(run_levels(run, cells, code, missing, environ, pool))
+
+        # Read the extracted macro's S21 cases
+        sp_output = sp_job.result()
+        check_conditions(sp_output, run, "of the S21 run")
+        sp_code = trim_code(sp_output, run.folder / "sp" / "sp.log")
+        names = ["s21_sp_db", "band_low_sp_db", "band_high_sp_db", *(f"{name}_sp_db" for name in CODE_CASES),
+                 *(f"{name}_sp_db" for name in IREF_CASES)]
+        transistor = read_figures(sp_output, names, "the S21 run")
+        print(f"trim code {code} on the schematic, {sp_code} on the extracted macro", flush=True)
+
+        # Read the schematic for the gain law, the band and the clip
+        model_output = model_job.result()
+        check_conditions(model_output, run, "of the model readings")
+        schematic = read_figures(model_output, ("current", "sink_current", "band_low_db", "tone_db",
+                                                "band_high_db", "code_0_current", "code_0_db",
+                                                "code_15_current", "code_15_db"), "the model readings")
+        powered = {where: read_power_up(job, run, where) for where, job in power_jobs.items()}
 
     for level in sorted(results):
         result = results[level]
@@ -202,13 +287,34 @@ def measure(run, environ):
                          f"{staircase[-1]:g} dBm, above {fit.FIFTH_ORDER_LIMIT:g}, so the staircase is not weakly "
                          f"non-linear")
 
-    # Run the model with the corner's coefficients
+    # Set the model's parameters from the schematic
+    readings = {**schematic, "iref_scale": run.iref_scale, **powered["schematic"]}
+    parameters = model_fit.parameters(coefficients, readings)
+    for name, value in parameters.items():
+        print(f"model {name} = {value:.6g}", flush=True)
+
+    # Run the model with the corner's parameters
     formula = fit.cubic_iip3_dbm(coefficients["a1"], coefficients["a3"])
-    tone = min(fit.FIRST_LEVEL_DBM, formula - MODEL_TONE_BELOW_IIP3_DB)
+    tone = min(MODEL_TONE_DBM, formula - MODEL_TONE_BELOW_IIP3_DB)
+    conditions = {"code": code, "held_code": sp_code, "iref_scale": run.iref_scale, "vdd": run.vdd,
+                  "two_tone_dbm": tone}
     try:
-        model = run_model(coefficients["a1"], coefficients["a3"], run.folder / "model", tone_dbm=tone)
+        model = run_model(parameters, run.folder / "model", conditions)
     except ModelError as error:
         raise BenchError(f"the model run failed: {error}") from None
+
+    # Check the model against the transistors
+    transistor = {f"{name}_s21_db": transistor[f"{name}_sp_db"]
+                  for name in ("band_low", "band_high", *CODE_CASES, *IREF_CASES)}
+    code_error, code_case = model_fit.worst_difference(model, transistor, model_fit.CODE_CASES)
+    band_error, band_case = model_fit.worst_difference(model, transistor, model_fit.BAND_CASES)
+    small_signal = 10.0 ** (model["s21_db"] / 20.0)
+    model_p1db = fit.compression_point([level for level, _ in model["compression"]],
+                                       [10.0 ** (gain / 20.0) for _, gain in model["compression"]], small_signal)
+    settle_error = model_fit.relative_error(model["settle_ns"], powered["extracted macro"]["settle_ns"])
+    print(f"model against the extracted macro: S21 worst at {code_case} by {code_error:.3f} dB, band edges "
+          f"worst at {band_case} by {band_error:.3f} dB, P1dB {model_p1db:.2f} against {p1db:.2f} dBm, settling "
+          f"{model['settle_ns']:.1f} against {powered['extracted macro']['settle_ns']:.1f} ns", flush=True)
 
     figures = {"trim_code": code, "sp_trim_code": sp_code,
                "a1": coefficients["a1"], "a3": coefficients["a3"], "a5": coefficients["a5"],
@@ -217,8 +323,15 @@ def measure(run, environ):
                "fit_residual_db": coefficients["residual_db"],
                "top_level_dbm": staircase[-1], "p1db_dbm": p1db,
                "iip3_dbm": model["iip3_dbm"], "iip3_formula_dbm": formula, "model_tone_dbm": tone,
-               "s21_sp_db": s21_sp, "s21_model_db": model["s21_db"],
-               "s21_error_db": fit.s21_error_db(model["s21_db"], s21_sp)}
+               "s21_sp_db": printed(sp_output, "s21_sp_db", "the S21 run"), "s21_model_db": model["s21_db"],
+               "s21_error_db": fit.s21_error_db(model["s21_db"], printed(sp_output, "s21_sp_db", "the S21 run")),
+               "code_s21_error_db": code_error, "band_error_db": band_error,
+               "model_p1db_dbm": model_p1db, "p1db_error_db": abs(model_p1db - p1db),
+               "settle_ns": powered["extracted macro"]["settle_ns"], "model_settle_ns": model["settle_ns"],
+               "settle_error": settle_error,
+               **{f"model_{name}": value for name, value in parameters.items()},
+               **{f"model_{name}": model[name] for name in model_fit.CODE_CASES + model_fit.BAND_CASES},
+               **{f"sp_{name}": transistor[name] for name in model_fit.CODE_CASES + model_fit.BAND_CASES}}
     write_results(run, results, staircase, figures)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures["cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
@@ -230,11 +343,11 @@ def main():
     try:
         environ = dict(os.environ)
         run = read_environment(environ)
-        for path in (BENCH, SEARCH, TOP):
+        for path in (BENCH, SEARCH, POWER_UP, TOP):
             existing_file("a bench file", str(path))
         print(f"linearity: corner {run.corner}, {run.vdd:g} V, {run.temp:g} C", flush=True)
         figures = measure(run, environ)
-    except (BenchError, TesterError, fit.LinearityError, wiring.WiringError) as error:
+    except (BenchError, TesterError, fit.LinearityError, model_fit.ModelFitError, wiring.WiringError) as error:
         print(f"linearity failed: {error}", file=sys.stderr, flush=True)
         return 1
     for name, value in figures.items():

@@ -1,5 +1,6 @@
 # Real-number model tests
 
+import json
 import math
 import subprocess
 import sys
@@ -11,183 +12,255 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "model" / "run_model.py"
 sys.path.insert(0, str(ROOT / "model"))
 
-from run_model import FIGURES, ModelError, parse_log, run_model  # noqa: E402
-
-BACKOFF_DB = 12.0
-
-GOOD_LOG = """iip3_dbm = -0.301028
-s21_db = 14.962830
-strong_tone_gain_db = 14.397665
-pd_peak_v = 0
-a1 = 2.8
-a3 = -10
-model check passed
-lna_tb.sv:179: $finish called at 4000000000 (1fs)
-"""
+from run_model import DEFAULTS, FIGURES, PARAMETERS, ModelError, parse_log, run_model  # noqa: E402
 
 
-def formula_iip3(a1, a3):
-    amplitude = math.sqrt(4 / 3 * abs(a1 / a3))
-    return 10 * math.log10(amplitude ** 2 / (8 * 50) / 1e-3)
+def good_log():
+    lines = [f"{name} = {index + 0.5}" for index, name in enumerate(FIGURES)]
+    lines += [f"compression {level:.3f} {15.0 - 0.1 * index:.6f}" for index, level in enumerate((-30.0, -28.0, -26.0))]
+    lines += [f"{name} = {DEFAULTS[name]!r}" for name in PARAMETERS]
+    lines += ["model check passed", "lna_tb.sv:370: $finish called at 5373632500 (1fs)"]
+    return "\n".join(lines) + "\n"
 
 
-def formula_strong_gain(a1, a3):
-    # At the backoff the cubic term is (A / A_ip3)^2 of the linear one, with the sign of a3
-    ratio = 10 ** (-BACKOFF_DB / 10)
-    return 20 * math.log10(2 * a1 * (1 + math.copysign(ratio, a3)))
+# Equations of the model, written apart from it
+
+def current(code, scale=1.0, parameters=DEFAULTS):
+    return parameters["k_untrimmed"] * 4e-3 * scale * (0.80 + 0.032 * code)
 
 
-def measured(a1, a3, folder):
-    figures = run_model(a1, a3, folder)
-    print(f"a1 = {a1}, a3 = {a3}:", ", ".join(f"{name} = {value:.6g}" for name, value in figures.items()))
+def gain_db(code, scale=1.0, parameters=DEFAULTS):
+    ratio = current(code, scale, parameters) / parameters["current_ref"]
+    return 20 * math.log10(parameters["gain_ref"] * ratio ** parameters["gain_exponent"])
+
+
+def formula_iip3(gain, a3):
+    amplitude = math.sqrt(4 / 3 * abs(gain / a3))
+    return 10 * math.log10(amplitude ** 2 / (2 * 50) / 1e-3)
+
+
+def band_db(hertz, parameters=DEFAULTS):
+    def resonator(frequency):
+        offset = frequency / parameters["band_hz"] - parameters["band_hz"] / frequency
+        return -10 * math.log10(1 + (parameters["band_q"] * offset) ** 2)
+    return resonator(hertz) - resonator(2.44e9)
+
+
+def settle_ns(parameters=DEFAULTS):
+    return (parameters["enable_delay"] + parameters["enable_tau"] * math.log(50)) * 1e9
+
+
+def measured(folder, conditions=None, **changes):
+    figures = run_model({**DEFAULTS, **changes}, folder, conditions)
+    print(changes, ", ".join(f"{name} = {figures[name]:.6g}" for name in FIGURES))
     return figures
 
 
 @pytest.fixture(scope="module")
 def reference(tmp_path_factory):
-    return measured(2.8, -10.0, tmp_path_factory.mktemp("reference"))
+    return measured(tmp_path_factory.mktemp("reference"))
 
 
-def faulty_model(folder, equation):
+def faulty_model(folder, old, new):
     source = (ROOT / "model" / "lna.sv").read_text()
-    assert "assign rfout = pd ? 0.0 : A1 * x + A3 * x ** 3;" in source
+    assert source.count(old) == 1, old
     path = folder / "lna_faulty.sv"
-    path.write_text(source.replace("pd ? 0.0 : A1 * x + A3 * x ** 3", equation))
+    path.write_text(source.replace(old, new))
     return path
 
 
 # Known answers
 
-def test_formula_helper():
-    assert formula_iip3(2.8, -10.0) == pytest.approx(-0.2996, abs=1e-4)
-    assert formula_strong_gain(2.8, -10.0) == pytest.approx(14.3977, abs=1e-4)
+def test_equation_helpers():
+    assert current(6) == pytest.approx(3.99578e-3, rel=1e-5)
+    assert formula_iip3(5.70, -177.0) == pytest.approx(-3.6716, abs=1e-4)
+    assert settle_ns() == pytest.approx(529.097, abs=1e-3)
 
 
-def test_reference_coefficients(reference):
-    assert reference["iip3_dbm"] == pytest.approx(formula_iip3(2.8, -10.0), abs=0.05)
-    assert reference["s21_db"] == pytest.approx(20 * math.log10(2 * 2.8), abs=0.01)
-    assert reference["strong_tone_gain_db"] == pytest.approx(formula_strong_gain(2.8, -10.0), abs=1e-3)
+def test_reference_figures(reference):
     assert reference["pd_peak_v"] == 0.0
+    assert reference["unpowered_peak_v"] == 0.0
+    assert reference["settle_ns"] == pytest.approx(settle_ns(), abs=0.03)
+    assert reference["s21_db"] == pytest.approx(gain_db(6), abs=0.01)
+    assert reference["iip3_dbm"] == pytest.approx(formula_iip3(5.70, -177.0), abs=0.05)
+    assert reference["band_low_s21_db"] == pytest.approx(gain_db(6) + band_db(2.0e9), abs=0.05)
+    assert reference["band_high_s21_db"] == pytest.approx(gain_db(6) + band_db(3.0e9), abs=0.05)
+    for code in (0, 7, 15):
+        assert reference[f"code_{code}_s21_db"] == pytest.approx(gain_db(code), abs=0.01)
+    assert reference["iref_low_s21_db"] == pytest.approx(gain_db(6, 0.8), abs=0.01)
+    assert reference["iref_high_s21_db"] == pytest.approx(gain_db(6, 1.2), abs=0.01)
+
+
+def test_reference_compresses_at_the_clip(reference):
+    levels = [level for level, _ in reference["compression"]]
+    gains = [gain for _, gain in reference["compression"]]
+    assert levels == sorted(levels) and levels[0] == -30.0 and levels[-1] == -2.0
+    assert gains[0] == pytest.approx(reference["s21_db"], abs=0.05)
+    assert gains[-1] < reference["s21_db"] - 6.0
 
 
 def test_doubled_a3_lowers_iip3_by_3_01_db(reference, tmp_path):
-    doubled = measured(2.8, -20.0, tmp_path)
-    assert doubled["iip3_dbm"] - reference["iip3_dbm"] == pytest.approx(-3.0103, abs=0.01)
+    # The core's and the follower's third-order terms pass the tuned load at slightly other phases,
+    # so the intercept moves a few hundredths of a dB off the formula's 3.01 dB
+    doubled = measured(tmp_path, a3=-354.0)
+    assert doubled["iip3_dbm"] - reference["iip3_dbm"] == pytest.approx(-3.0103, abs=0.05)
+    assert doubled["s21_db"] == pytest.approx(reference["s21_db"], abs=0.01)
 
 
-def test_sign_of_a3_shows_only_in_strong_tone(reference, tmp_path):
-    expanding = measured(2.8, 10.0, tmp_path)
-    assert expanding["iip3_dbm"] == pytest.approx(reference["iip3_dbm"], abs=0.01)
-    assert expanding["strong_tone_gain_db"] == pytest.approx(formula_strong_gain(2.8, 10.0), abs=1e-3)
-    assert expanding["strong_tone_gain_db"] - reference["strong_tone_gain_db"] == pytest.approx(1.098, abs=0.01)
+def test_sign_of_a3_shows_in_the_product(reference, tmp_path):
+    expanding = measured(tmp_path, a3=177.0)
+    assert expanding["iip3_dbm"] == pytest.approx(reference["iip3_dbm"], abs=0.05)
+    assert (reference["im3_sign"], expanding["im3_sign"]) == (-1, 1)
 
 
-@pytest.mark.parametrize("first, second", [(2.0, 4.0), (4.0, 2.0)])
-def test_unequal_a1_in_both_orders(first, second, tmp_path):
+@pytest.mark.parametrize("first, second", [(4.0, 8.0), (8.0, 4.0)])
+def test_unequal_gain_in_both_orders(first, second, tmp_path):
     # Reuse one folder, so a stale image or log would show
-    for a1 in (first, second):
-        figures = measured(a1, -10.0, tmp_path)
-        assert figures["s21_db"] == pytest.approx(20 * math.log10(2 * a1), abs=0.01)
-        assert figures["iip3_dbm"] == pytest.approx(formula_iip3(a1, -10.0), abs=0.05)
+    for gain in (first, second):
+        figures = measured(tmp_path, gain_ref=gain, a3=-177.0 * gain / 5.70)
+        changed = {**DEFAULTS, "gain_ref": gain}
+        assert figures["s21_db"] == pytest.approx(gain_db(6, parameters=changed), abs=0.01)
+        assert figures["code_15_s21_db"] == pytest.approx(gain_db(15, parameters=changed), abs=0.01)
 
 
-# Rejected coefficients
+def test_enable_follows_delay_and_tau(reference, tmp_path):
+    slower = measured(tmp_path, enable_delay=200e-9, enable_tau=66e-9)
+    assert slower["settle_ns"] == pytest.approx(settle_ns({**DEFAULTS, "enable_delay": 200e-9,
+                                                           "enable_tau": 66e-9}), abs=0.03)
+    assert slower["settle_ns"] - reference["settle_ns"] == pytest.approx(-200 + 33 * math.log(50), abs=0.05)
 
-@pytest.mark.parametrize("a1, a3", [(2.8, 0.0), (0.0, -10.0), (-2.8, -10.0)])
-def test_testbench_rejects_coefficients(a1, a3, tmp_path):
+
+def test_conditions_move_the_code_cases(tmp_path):
+    figures = measured(tmp_path, {"code": 9, "held_code": 3, "iref_scale": 1.1})
+    assert figures["s21_db"] == pytest.approx(gain_db(9, 1.1), abs=0.01)
+    assert figures["code_0_s21_db"] == pytest.approx(gain_db(0, 1.1), abs=0.01)
+    assert figures["iref_low_s21_db"] == pytest.approx(gain_db(3, 0.88), abs=0.01)
+
+
+# Rejected parameters
+
+@pytest.mark.parametrize("changes", [{"gain_ref": 0.0}, {"a3": 0.0}, {"clip_v": -0.3}, {"band_q": 0.0},
+                                     {"enable_tau": 0.0}, {"current_ref": -1e-3}])
+def test_testbench_rejects_parameters(changes, tmp_path):
     with pytest.raises(ModelError, match="model check failed"):
-        run_model(a1, a3, tmp_path)
+        run_model({**DEFAULTS, **changes}, tmp_path)
     assert "model check failed" in (tmp_path / "model.log").read_text()
 
 
-@pytest.mark.parametrize("a1, a3", [(math.nan, -10.0), (2.8, math.inf), ("2.8x", -10.0)])
-def test_non_finite_coefficients(a1, a3, tmp_path):
-    with pytest.raises(ModelError, match="not"):
-        run_model(a1, a3, tmp_path)
+@pytest.mark.parametrize("changes, conditions", [({"gain_ref": math.nan}, None), ({"a3": math.inf}, None),
+                                                 ({"gain_ref": "5.7x"}, None), ({"gain": 5.7}, None),
+                                                 ({}, {"code": 6.5}), ({}, {"corner": "tt"})])
+def test_unusable_values(changes, conditions, tmp_path):
+    with pytest.raises(ModelError, match="not|unknown"):
+        run_model({**DEFAULTS, **changes}, tmp_path, conditions)
 
 
 # Faulty models
 
-@pytest.mark.parametrize("equation", [
-    "pd ? 0.0 : A1 * x - A3 * x ** 3",
-    "pd ? 0.0 : A1 * x + 2.0 * A3 * x ** 3",
-    "A1 * x + A3 * x ** 3",
+@pytest.mark.parametrize("old, new", [
+    ("core_a3 = A3 * gain / GAIN_REF +", "core_a3 = -A3 * gain / GAIN_REF +"),
+    ("gain * gain * gain / (3.0 * CLIP_V * CLIP_V)", "gain * gain * gain / (6.0 * CLIP_V * CLIP_V)"),
+    ("gain = core_current > 0.0 ? GAIN_REF *", "gain = core_current > 0.0 ? 2.0 * GAIN_REF *"),
+    ("localparam real RATIO_STEP = 0.032;", "localparam real RATIO_STEP = 0.064;"),
+    ("$realtime - enable_time >= ENABLE_DELAY", "$realtime - enable_time >= 0.0"),
+    ("next = powered && !unknown && !pd;", "next = powered && !unknown;"),
+    ("powered = vdd - vss >= SUPPLY_LEAST && vdd_core - vss >= SUPPLY_LEAST;", "powered = 1'b1;"),
+    ("centre = bilinear * $tan(PI * BAND_HZ * STEP);", "centre = bilinear * $tan(PI * 1.1 * BAND_HZ * STEP);"),
 ])
-def test_testbench_catches_faulty_model(equation, tmp_path):
+def test_testbench_catches_faulty_model(old, new, tmp_path):
     with pytest.raises(ModelError, match="model check failed") as error:
-        run_model(2.8, -10.0, tmp_path, model=faulty_model(tmp_path, equation))
-    print(equation, "->", error.value)
+        run_model(DEFAULTS, tmp_path, model=faulty_model(tmp_path, old, new))
+    print(new, "->", error.value)
 
 
 # Tools
 
 def test_missing_iverilog(tmp_path):
     with pytest.raises(ModelError, match="did not start"):
-        run_model(2.8, -10.0, tmp_path, iverilog=str(tmp_path / "no_iverilog"))
+        run_model(DEFAULTS, tmp_path, iverilog=str(tmp_path / "no_iverilog"))
 
 
 def test_missing_vvp(tmp_path):
     with pytest.raises(ModelError, match="did not start"):
-        run_model(2.8, -10.0, tmp_path, vvp=str(tmp_path / "no_vvp"))
+        run_model(DEFAULTS, tmp_path, vvp=str(tmp_path / "no_vvp"))
 
 
-@pytest.mark.parametrize("exit_code, text", [(1, GOOD_LOG), (0, "")])
+@pytest.mark.parametrize("exit_code, text", [(1, None), (0, "")])
 def test_simulator_exit_and_output(exit_code, text, tmp_path):
     simulator = tmp_path / "fake_vvp"
-    (tmp_path / "output.txt").write_text(text)
+    (tmp_path / "output.txt").write_text(good_log() if text is None else text)
     simulator.write_text(f"#!/bin/sh\ncat {tmp_path / 'output.txt'}\nexit {exit_code}\n")
     simulator.chmod(0o755)
     with pytest.raises(ModelError):
-        run_model(2.8, -10.0, tmp_path, vvp=str(simulator))
+        run_model(DEFAULTS, tmp_path, vvp=str(simulator))
 
 
-def test_coefficients_must_reach_testbench(tmp_path):
-    # A log from other coefficients than the ones asked for
+def test_parameters_must_reach_testbench(tmp_path):
+    # A log from other parameters than the ones asked for
     simulator = tmp_path / "fake_vvp"
-    (tmp_path / "output.txt").write_text(GOOD_LOG)
+    (tmp_path / "output.txt").write_text(good_log())
     simulator.write_text(f"#!/bin/sh\ncat {tmp_path / 'output.txt'}\n")
     simulator.chmod(0o755)
-    with pytest.raises(ModelError, match="a1 = 2.8"):
-        run_model(5.6, -10.0, tmp_path, vvp=str(simulator))
+    assert run_model(DEFAULTS, tmp_path, vvp=str(simulator))["s21_db"] == 3.5
+    with pytest.raises(ModelError, match="gain_ref = 5.7"):
+        run_model({**DEFAULTS, "gain_ref": 11.4}, tmp_path, vvp=str(simulator))
 
 
 # Log parser
 
 def test_parser_reads_good_log():
-    found = parse_log(GOOD_LOG)
-    assert [found[name] for name in FIGURES] == [-0.301028, 14.96283, 14.397665, 0.0]
-    assert (found["a1"], found["a3"]) == (2.8, -10.0)
+    found, compression = parse_log(good_log())
+    assert [found[name] for name in FIGURES] == [index + 0.5 for index in range(len(FIGURES))]
+    assert [found[name] for name in PARAMETERS] == [DEFAULTS[name] for name in PARAMETERS]
+    assert compression == [(-30.0, 15.0), (-28.0, 14.9), (-26.0, 14.8)]
 
 
 @pytest.mark.parametrize("garble, message", [
-    (lambda text: text.replace("s21_db = 14.962830\n", ""), "no s21_db"),
-    (lambda text: text.replace("pd_peak_v = 0\n", "pd_peak_v = 0\npd_peak_v = 0\n"), "second time"),
-    (lambda text: text.replace("-0.301028", "nan"), "iip3_dbm = nan"),
-    (lambda text: text.replace("14.397665", "1.2.3"), "1.2.3"),
+    (lambda text: text.replace("s21_db = 3.5\n", ""), "no s21_db"),
+    (lambda text: text.replace("pd_peak_v = 0.5\n", "pd_peak_v = 0.5\npd_peak_v = 0.5\n"), "second time"),
+    (lambda text: text.replace("iip3_dbm = 4.5", "iip3_dbm = nan"), "iip3_dbm = nan"),
+    (lambda text: text.replace("settle_ns = 2.5", "settle_ns = 1.2.3"), "1.2.3"),
+    (lambda text: text.replace("compression -28.000 14.900000", "compression -28.000 x"), "compression gain"),
+    (lambda text: text.replace("compression -28.000", "compression -31.000"), "do not rise"),
+    (lambda text: text.replace("compression -28.000 14.900000\ncompression -26.000 14.800000\n", ""),
+     "1 compression levels"),
     (lambda text: text.replace("model check passed", "model check failed: IIP3 -3.31 dBm"), "IIP3 -3.31"),
     (lambda text: text.replace("model check passed\n", ""), "model check passed"),
-    (lambda text: "", "no iip3_dbm"),
+    (lambda text: "", "no pd_peak_v"),
 ])
 def test_parser_rejects_garbled_log(garble, message):
     with pytest.raises(ModelError, match=message):
-        parse_log(garble(GOOD_LOG))
+        parse_log(garble(good_log()))
 
 
 # Command line
 
 def test_command_prints_figures(tmp_path):
-    done = subprocess.run([sys.executable, str(SCRIPT), "--a1", "2.8", "--a3", "-10", "--folder", str(tmp_path)],
-                          capture_output=True, text=True)
+    parameters = tmp_path / "parameters.json"
+    parameters.write_text(json.dumps({"gain_ref": 8.0, "a3": -250.0}))
+    done = subprocess.run([sys.executable, str(SCRIPT), "--folder", str(tmp_path / "run"), "--parameters",
+                           str(parameters), "--code", "15"], capture_output=True, text=True)
     print(done.stdout, done.stderr)
     assert done.returncode == 0
-    lines = dict(line.split(" = ") for line in done.stdout.splitlines())
+    lines = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert list(lines) == list(FIGURES)
-    assert float(lines["s21_db"]) == pytest.approx(20 * math.log10(5.6), abs=0.01)
+    changed = {**DEFAULTS, "gain_ref": 8.0}
+    assert float(lines["s21_db"]) == pytest.approx(gain_db(15, parameters=changed), abs=0.01)
+    assert done.stdout.count("\ncompression ") == 15
 
 
 def test_command_fails_on_zero_a3(tmp_path):
-    done = subprocess.run([sys.executable, str(SCRIPT), "--a1", "2.8", "--a3", "0", "--folder", str(tmp_path)],
-                          capture_output=True, text=True)
+    parameters = tmp_path / "parameters.json"
+    parameters.write_text(json.dumps({"a3": 0.0}))
+    done = subprocess.run([sys.executable, str(SCRIPT), "--folder", str(tmp_path / "run"), "--parameters",
+                           str(parameters)], capture_output=True, text=True)
     print(done.stdout, done.stderr)
     assert done.returncode == 1
     assert "model check failed" in done.stderr
+
+
+def test_command_fails_on_garbled_code(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), "--folder", str(tmp_path / "run"), "--code", "6x"],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "whole number" in done.stderr
