@@ -8,7 +8,7 @@ LEAVES := lna_core lna_bias lna_sf
 BLOCKS := $(LEAVES) lna_macro
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout layout-png wiring current-density typical test unit model-check signoff two-tone datasheet datasheet-plots lx-sweep crossings mismatch-split clean
+.PHONY: all layout layout-png wiring current-density typical test unit model-check signoff two-tone datasheet datasheet-plots lx-sweep crossings mismatch-split noise-budget clean
 
 all: layout typical
 
@@ -130,6 +130,18 @@ crossings:
 	    echo "== $$1 at $$0"; echo "$$ $$run" > $$log; \
 	    $$run >> $$log 2>&1; echo "exit code $$?" >> $$log'
 	$(PYTHON) benches/design/crossings_table.py benches/design/crossings.toml "$(CROSSING_BENCHES)" build/crossings doc/crossings.rst
+
+# Noise budget by part at tt and ss_hot beside the noise bench, outside CI, two runs at a time
+NOISE_BUDGET_CORNERS := tt ss_hot
+noise-budget: layout
+	@mkdir -p build/noise_budget
+	@for corner in $(NOISE_BUDGET_CORNERS); do \
+	  echo $$corner budget benches/design/noise_budget.toml noise_budget; \
+	  echo $$corner bench signoff/lna.toml noise; \
+	done | xargs -P 2 -L 1 sh -c 'run=build/noise_budget/$$0/$$1; rm -rf $$run; mkdir -p $$run; \
+	    echo "== $$3 at $$0"; \
+	    signoff sim $$2 $$3 --corner $$0 -j 1 --out $$run > $$run.log 2>&1 || { cat $$run.log; exit 1; }'
+	$(PYTHON) benches/noise_budget.py doc/noise_budget.rst build/noise_budget $(NOISE_BUDGET_CORNERS)
 
 # Bias mismatch split at tt_mm, outside CI
 mismatch-split:
