@@ -12,18 +12,22 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: layout typical
 
-# Drawn blocks, GDS from the Magic scripts
-layout: $(BLOCKS:%=build/layout/%.gds)
+# Drawn blocks, GDS from the Magic scripts, and the macro's LEF abstract
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/lna_macro.lef
 
 # The macro reads the leaves' GDS
 build/layout/lna_macro.gds: $(LEAVES:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	@rm -f $@
+	@rm -f $@ build/layout/$*.lef
 	@echo "== layout of $*"
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
+
+# The macro's script writes the LEF in the same Magic run, from the drawn cell and its port labels
+build/layout/lna_macro.lef: build/layout/lna_macro.gds
+	@test -s $@ || { tail -n 20 build/layout/lna_macro.log; echo "layout: $@ was not written"; exit 1; }
 
 # Pictures of the drawn blocks for the documents, outside CI
 layout-png: layout

@@ -26,16 +26,36 @@ proc stack {x1 y1 x2 y2 from to} {
     }
 }
 
+# Port order, class and use of the macro's pins, the order as in its schematic
+# The coil pins are bidirectional analog ports, because a lumped coil joins two of them
+# outside the macro and LEF has no way to name the coil itself.
+set pin_kinds {
+    rfin {input analog} rfout {output analog} iref {input analog}
+    trim0 {input signal} trim1 {input signal} trim2 {input signal} trim3 {input signal}
+    pd {input signal}
+    vdd_core {bidirectional power} vdd {bidirectional power} vss {bidirectional ground}
+    gate_in {bidirectional analog} g1 {bidirectional analog} s1 {bidirectional analog}
+    d1 {bidirectional analog} s2 {bidirectional analog} d2 {bidirectional analog}
+}
+
 # Label a port on a metal pad of the top cell
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     box [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]] \
         [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]
     label $name c $layer
+    set index [expr {[lsearch [dict keys $::pin_kinds] $name] + 1}]
+    if {$index == 0} {
+        error "pin $name has no port class"
+    }
+    lassign [dict get $::pin_kinds $name] class use
+    port make $index
+    port class $class
+    port use $use
 }
 
 # Find a block's port label, its position in the block's own um and its layer
-proc port {cell name} {
+proc find_port {cell name} {
     load $cell
     box 0 0 0 0
     findlabel $name
@@ -117,7 +137,7 @@ set expected {
 }
 foreach {block layers} $expected {
     foreach {name layer} $layers {
-        set found [port $block $name]
+        set found [find_port $block $name]
         if {[lindex $found 2] ne $layer} {
             error "$block has port $name on [lindex $found 2], not on $layer"
         }
@@ -342,6 +362,20 @@ select top cell
 puts "lna_macro: box [box values]"
 gds write lna_macro
 puts "lna_macro: wrote lna_macro.gds"
+
+# Write the LEF abstract, every pin on its own metal and obstruction over the rest
+# With -hide, Magic blocks each layer only over the box of that layer's own metal, which left
+# met5 open over Cin and met4 and met5 open over the bias. Obstruction squares at the two
+# right-hand corners, clear of all metal and painted after the GDS is written, stretch every
+# layer's box to the whole macro. The kit locks the obstruction types, so they are unlocked first.
+lassign [box values] x1 y1 x2 y2
+tech unlock obsli,obsm1,obsm2,obsm3,obsm4,obsm5
+foreach y [list $y1 [expr {$y2 - 0.2}]] {
+    box [um [expr {$x2 - 0.2}]] [um $y] [um $x2] [um [expr {$y + 0.2}]]
+    paint obsli,obsm1,obsm2,obsm3,obsm4,obsm5
+}
+lef write lna_macro -hide
+puts "lna_macro: wrote lna_macro.lef"
 
 } problem]} {
     puts "lna_macro: failed: $problem"
