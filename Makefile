@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
 CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/lna_bias.toml signoff/lna_sf.toml signoff/lna_macro.toml
-BENCHES := s_params noise power_up function trim linearity
+BENCHES := s_params noise power_up pd_current function trim linearity
 LEAVES := lna_core lna_bias lna_sf
 BLOCKS := $(LEAVES) lna_macro
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

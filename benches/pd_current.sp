@@ -1,0 +1,34 @@
+* LNA power-down current
+
+.include ../ip/lna_macro.spice
+.include ../ip/lna.spice
+.include lna_bench.inc
+
+* pd is held low for the trim search, then raised
+.param pd_level=0
+Vpd pd 0 {vdd*pd_level}
+
+* Antenna and mixer input, no signal
+Rsource rfin 0 50
+Rmixer rfout 0 50
+Cmixer rfout 0 0.3p
+
+.include trim_search.inc
+
+.control
+
+* Power down at the trimmed code
+alterparam pd_level=1
+reset
+
+* Log the conditions
+op
+let meas_vdd = v(vdd)
+let meas_temp = v(meas_temp)
+print meas_vdd meas_temp
+
+.endc
+
+.include pd_current.inc
+
+.end
