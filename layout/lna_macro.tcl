@@ -38,11 +38,22 @@ set pin_kinds {
     d1 {bidirectional analog} s2 {bidirectional analog} d2 {bidirectional analog}
 }
 
-# Label a port on a metal pad of the top cell
+# Label a port on a metal pad of the top cell, 0.1 um inside the macro edge
+# Magic's -hide writes a LEF pin as the plain metal around its label and cuts only that out of
+# the obstruction. A label at the pad's centre landed on a via array or beyond a via, which left
+# the pins gate_in and vss at the left edge walled in by obstruction.
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]] \
-        [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    if {$y1 == 0} {
+        set y 0.1
+    } elseif {$x1 == 0} {
+        set x 0.1
+    } else {
+        set y [expr {$y2 - 0.1}]
+    }
+    box [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
     set index [expr {[lsearch [dict keys $::pin_kinds] $name] + 1}]
     if {$index == 0} {
