@@ -61,11 +61,141 @@ the mixer input directly.
 Power-down
 ~~~~~~~~~~
 
-Drive pd high to power the LNA down. The bias mirror, the DAC and the follower sink are switched
-off, and iref keeps a path to vss, so the reference source needs no other switch. The supplies
-then draw less than 3 nA (2.5 nA at ss_hot). When pd falls, the core current settles within 2%
-of its final value in 597 ns or less at every corner, mostly set by the Rg node at the input and
-by vg2.
+Drive pd high to power the LNA down. The bias mirror, the DAC and the cascode bias are switched
+off and vg1, vg2 and vsf are pulled to vss, so the core and the follower draw only leakage. The iref
+pin is not released. A switch in lna_bias takes the reference current to vss, so the pin keeps
+sinking the full current at a few millivolts and the reference stays at a defined operating point.
+You must switch the reference source off together with pd to save its current as well.
+
+The table gives the supply current of vdd and vdd_core together and the voltage of the iref pin
+with pd high, at the trimmed code. The iref pin sinks 50 uA at every point in the table. The own
+rows pd_current (every corner) and pd_current_hot (85 C with vdd at 1.7 and 1.9 V, on every
+corner's process) bound the supply current at 1 uA. The worst case is the fast process at 85 C and
+1.9 V, where the supplies draw 50.7 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - vdd
+     - Temperature
+     - Supply current
+     - iref voltage
+   * - tt
+     - 1.8 V
+     - 27 C
+     - 0.91 nA
+     - 9.6 mV
+   * - ss
+     - 1.7 V
+     - -40 C
+     - 0.44 nA
+     - 9.1 mV
+   * - ff
+     - 1.9 V
+     - -40 C
+     - 0.71 nA
+     - 6.4 mV
+   * - tt
+     - 1.7 V
+     - 85 C
+     - 7.7 nA
+     - 11.6 mV
+   * - tt
+     - 1.9 V
+     - 85 C
+     - 10.1 nA
+     - 10.6 mV
+   * - ss
+     - 1.7 V
+     - 85 C
+     - 2.5 nA
+     - 13.0 mV
+   * - ss
+     - 1.9 V
+     - 85 C
+     - 3.1 nA
+     - 11.7 mV
+   * - ff
+     - 1.7 V
+     - 85 C
+     - 35.6 nA
+     - 10.7 mV
+   * - ff
+     - 1.9 V
+     - 85 C
+     - 50.7 nA
+     - 9.9 mV
+
+These figures come from `signoff sim signoff/lna.toml pd_current --corner CORNER` on commit
+f5a5a46, run once for each of tt, ss_hot, ss_cold and ff_cold. Each run also simulates the two
+85 C points of pd_current_hot on its corner's process, and the ss points at 85 C are the same from
+ss_hot and ss_cold. With the reference 20% high, the pin sinks 60 uA at 15.6 mV at ss_hot (the same
+command with `--at iref_scale=1.2`).
+
+When pd falls, the core current settles within 2% of its final value in 597 ns or less at every
+corner, mostly set by the Rg node at the input and by vg2.
+
+Layout views
+~~~~~~~~~~~~
+
+`make layout` writes the GDS of every drawn block to build/layout/. The Magic run that draws
+lna_macro also writes its LEF abstract, build/layout/lna_macro.lef, from the drawn cell and the
+port labels of its pins. The abstract contains the macro's size (406.76 um by 187.2 um), every pin
+as a rectangle on its own metal at the macro's edge, and obstruction on li1 and met1 to met5 over
+the rest of the macro, cut back from each pin by the layer's spacing. No route can cross the macro
+on any layer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer and edge
+     - DIRECTION
+     - USE
+   * - rfin
+     - met4, bottom
+     - INPUT
+     - ANALOG
+   * - rfout
+     - met4, top
+     - OUTPUT
+     - ANALOG
+   * - iref
+     - met2, bottom
+     - INPUT
+     - ANALOG
+   * - trim0 to trim3, pd
+     - met2, bottom
+     - INPUT
+     - SIGNAL
+   * - vdd
+     - met5, bottom
+     - INOUT
+     - POWER
+   * - vdd_core
+     - met4, left
+     - INOUT
+     - POWER
+   * - vss
+     - met4, left (beside s1), and met5, bottom
+     - INOUT
+     - GROUND
+   * - gate_in, g1
+     - met4, left
+     - INOUT
+     - ANALOG
+   * - s1, d1, s2, d2
+     - met3, left
+     - INOUT
+     - ANALOG
+
+The coil pins are the only pins with DIRECTION INOUT and USE ANALOG. LEF cannot name the coil
+that joins two of them, so connect the coils by their pin pairs: Lg from gate_in to g1, Ls from s1
+to the vss pin at the left edge, Lx from d1 to s2 and Ld from vdd_core to d2. The two vss ports
+are joined inside the macro, and the left one is the ground end of Ls that the replica's return is
+tied to. The lef check of `signoff run signoff/lna_macro.toml` compares the abstract with the
+layout, and that run ended with SIGNOFF PASS on commit 3d0057f.
 
 Trim procedure
 ~~~~~~~~~~~~~~
