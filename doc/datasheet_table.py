@@ -16,6 +16,10 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SOURCES = {
     "iip3": "model, a1 and a3 from the schematic sweep",
     "model_s21": "model against the extracted macro",
+    "model_code_s21": "model against the extracted macro",
+    "model_band": "model against the extracted macro",
+    "model_p1db": "model against the schematic sweep",
+    "model_settle": "model against the extracted macro",
     "core_s11": "extracted core",
     "dac_steps": "extracted bias",
     "follower_s21": "extracted follower",

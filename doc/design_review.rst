@@ -8,9 +8,7 @@ from a review of the plan for the layouts and the model, 21 to 27 from a review 
 bias, and 28 to 32 from a review of the plan for the drawn macro. The table gives each finding with
 its failing case, its severity, the fix in this design and the row, test or run that covers it. A
 finding whose part is not built yet is open and stands on the pending list of the sign-off.
-Findings 22, 23, 26 and 27 are open until the views for integration (the model with the macro's
-pins, the noise budget and the power-down figures of the datasheet) are built. The same review's
-finding 33, on the model's gain law, joins the table with the model.
+Finding 33, on the model's gain law, comes from the same review.
 
 Findings
 --------
@@ -173,18 +171,26 @@ Findings
      - `make current-density` in `make test` (vdd stub at 65% of its limit, vg1 stub at 52%), and the
        planted fault vg1_stub_single_cut in signoff/lna_bias.toml.
    * - 22
-     - With pd high the macro still takes the reference current through iref, and the power-down
-       figure came from the four corners only (35 nA from the supplies at ff, 1.7 V, 85 C).
+     - With pd high, lna_bias sinks the whole reference current to vss, so the macro still takes
+       50 uA through iref, and the supply figure in power-down was taken at the four corners only
+       (35 nA at ff, 1.7 V, 85 C).
      - serious
-     - Open. The datasheet and an own row of the power-down current come with the views for
-       integration.
-     - signoff/pending.
+     - iref keeps its path to vss in power-down, so the operating point stays defined. The datasheet
+       gives the pin's voltage and current in power-down and says that the reference source must be
+       switched off with pd.
+     - Rows pd_current (every corner) and pd_current_hot (85 C at 1.7 and 1.9 V on every corner's
+       process), at most 1 uA, from benches/pd_current.sp.
    * - 23
      - The model has the ports x, pd and rfout, none of the macro's pins, acts on pd at once and has a
        flat gain from DC.
      - serious
-     - Open. The model with the macro's pins comes with the views for integration.
-     - signoff/pending.
+     - model/lna.sv has the pins of lna. rfin carries the incident wave, the core current follows
+       iref, the code and the corner's untrimmed k, the gain follows the current by a fitted law,
+       a resonator gives the band, a tanh at the follower's sink current gives the clip, and the
+       current rises after pd falls with a fitted delay and time constant.
+     - Rows model_s21, model_code_s21, model_band, model_p1db and model_settle of the linearity
+       bench, and the self-checking testbench model/lna_tb.sv (`make model-check`,
+       tests/test_model.py).
    * - 24
      - g1 reached M1's 64 fingers through two met2 buses fed from one end, about 2.5 ohm that the
        extraction drops.
@@ -206,13 +212,15 @@ Findings
    * - 26
      - The noise of this LNA against a peer design on the same coils, without a budget by part.
      - minor
-     - Open. The noise budget of the extracted macro comes with the views for integration.
-     - signoff/pending.
+     - The datasheet gives the noise budget of the extracted macro by part at tt and ss_hot. M1,
+       Lg and M1's gate resistance take two thirds of F - 1 at tt.
+     - `make noise-budget` (doc/noise_budget.rst), whose totals reproduce the noise bench's NF.
    * - 27
      - S22 and S12 are not given.
      - minor
-     - Open. The s_params bench and the datasheet give them with the views for integration.
-     - signoff/pending.
+     - The s_params bench prints s22_db (worst in the band) and s12_db (worst from 0.1 to
+       10 GHz), and the datasheet gives both at every corner. They are not rows.
+     - benches/s_params.sp, tests/test_s_params.py.
    * - 28
      - With the macro listed alone, the linearity bench no longer finds lna_core and lna_bias in the
        flat extraction, and a schematic of the macro has no wiring once the estimates leave the
@@ -267,3 +275,13 @@ mirror at 2 um by 0.5 um, `make mismatch-split` over 60 seeds gave 1.45% sigma f
 1.83% for the mirror and 0.36% for the DAC, so 2.37% for k and 7.1% at 3 sigma. After the fix the same
 run gives 1.25%, 0.60% and 0.35%, so 1.34% for k, and the 30 samples of row untrimmed_k_mismatch give
 1.27% (`signoff sim signoff/lna.toml trim --corner tt`).
+   * - 33
+     - Over the codes the core current moves by a factor of 1.6 while S21 moves about 1.5 dB, so a
+       gain proportional to the current misses the transistors by more than 1 dB and a square-root
+       law by up to 0.4 dB. A gain-settling check against the current's settling time cannot pass.
+     - serious
+     - The gain follows the current as I^n, with n fitted per corner on the schematic at codes 0
+       and 15. The enable check compares the model's core current, not its gain, with the power-up
+       run of the extracted macro.
+     - Rows model_code_s21 (codes 0, 7 and 15, and iref 0.8 and 1.2 at the held code, against .sp
+       on the extracted macro) and model_settle.

@@ -231,7 +231,7 @@ module lna_tb;
   real fall_time, last_outside, settle, expected_settle, final_current, tone;
   real small_db, fundamental, second_fundamental, low_im3, high_im3, empty;
   real ip3_amplitude, iip3_formula, iip3, low_side, high_side, expected, gain_db, level;
-  real band_low_db, band_high_db, top_gain_db, gain;
+  real band_low_db, band_high_db, top_gain_db, gain, second_band, second_expected;
   int sign;
 
   initial begin
@@ -310,12 +310,17 @@ module lna_tb;
     $display("im3_sign = %0d", sign);
     if (sign != (A3 < 0.0 ? -1 : 1))
       fail($sformatf("the third-order product has the sign %0d, a3 = %g", sign, A3));
+    // The band passes the second tone at its own gain, and the cubic term of each tone takes
+    // 3/4 of its own cube and 3/2 of the other's square
     gain = expected_gain(CODE, IREF_SCALE);
-    expected = gain * tone + 9.0 / 4.0 * A3 * gain / GAIN_REF * tone ** 3;
+    second_band = expected_band(SECOND_TONE_HZ);
+    expected = gain * tone + A3 * gain / GAIN_REF * (0.75 + 1.5 * second_band ** 2) * tone ** 3;
+    second_expected = gain * second_band * tone +
+        A3 * gain / GAIN_REF * (0.75 * second_band ** 3 + 1.5 * second_band) * tone ** 3;
     if (!close(fundamental, magnitude(expected), FUNDAMENTAL_TOLERANCE) ||
-        !close(second_fundamental, magnitude(expected), FUNDAMENTAL_TOLERANCE))
-      fail($sformatf("two-tone fundamentals %.9g and %.9g V, expected %.9g V",
-                     fundamental, second_fundamental, magnitude(expected)));
+        !close(second_fundamental, magnitude(second_expected), FUNDAMENTAL_TOLERANCE))
+      fail($sformatf("two-tone fundamentals %.9g and %.9g V, expected %.9g and %.9g V",
+                     fundamental, second_fundamental, magnitude(expected), magnitude(second_expected)));
     expected = magnitude(3.0 / 4.0 * A3 * gain / GAIN_REF * tone ** 3);
     if (!close(low_im3, expected, PRODUCT_TOLERANCE) || !close(high_im3, expected, PRODUCT_TOLERANCE))
       fail($sformatf("third-order products %.9g and %.9g V, expected %.9g V", low_im3, high_im3, expected));

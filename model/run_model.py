@@ -184,7 +184,12 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name in FIGURES:
-        print(f"{name} = {figures[name]:.6f}" if not name.endswith("_v") else f"{name} = {figures[name]:g}")
+        if name.endswith("_v"):
+            print(f"{name} = {figures[name]:g}")
+        elif name == "im3_sign":
+            print(f"{name} = {figures[name]:.0f}")
+        else:
+            print(f"{name} = {figures[name]:.6f}")
     for level, gain in figures["compression"]:
         print(f"compression {level:.3f} {gain:.6f}")
     return 0
