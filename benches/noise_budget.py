@@ -308,7 +308,8 @@ def element_totals(values, total, path):
     return devices
 
 
-def read_window(path):
+def read_pairs(path):
+    """Rows of two numbers from a wrdata file, blank lines skipped."""
     rows = []
     for line_number, line in enumerate(read_text(path).splitlines(), start=1):
         if not line.strip():
@@ -316,7 +317,12 @@ def read_window(path):
         fields = line.split()
         if len(fields) != 2:
             raise BudgetError(f"{path}: line {line_number} holds {len(fields)} numbers, expected 2")
-        rows.append([number(field, f"{path}: line {line_number}") for field in fields])
+        rows.append(tuple(number(field, f"{path}: line {line_number}") for field in fields))
+    return rows
+
+
+def read_window(path):
+    rows = read_pairs(path)
     if len(rows) != 2:
         raise BudgetError(f"{path}: holds {len(rows)} rows, a window holds 2")
     (low, low_density), (high, high_density) = rows
@@ -388,14 +394,7 @@ def figure(found, name, path):
 
 
 def read_factor(path):
-    rows = []
-    for line_number, line in enumerate(read_text(path).splitlines(), start=1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2:
-            raise BudgetError(f"{path}: line {line_number} holds {len(fields)} numbers, expected 2")
-        rows.append(tuple(number(field, f"{path}: line {line_number}") for field in fields))
+    rows = read_pairs(path)
     if len(rows) < 2:
         raise BudgetError(f"{path}: holds {len(rows)} rows, the band needs at least 2")
     if any(factor < 1 for _, factor in rows):

@@ -11,13 +11,16 @@ the MIM capacitors, Rg, Rd and the wiring, and every coil is a lumped model with
 outside it between the macro's coil pins.
 
 At every corner you get at least 14.8 dB of S21 at 2.44 GHz after trim, an NF of 3.4 dB or less
-and an IIP3 of -5.3 dBm or more, from 12.7 mA of supply current at tt. These and every figure
-below come from the release runs of 2026-12-23 on the whole extracted macro
+and an IIP3 of -5.3 dBm or more from the model, from 12.7 mA of supply current at tt. These and
+every figure below come from the release runs of 2026-12-23 on the whole extracted macro
 (`signoff run signoff/lna.toml --release` and the same for lna_core, lna_bias, lna_sf and
-lna_macro, on commit 43f41fc), unless a figure names another run.
+lna_macro, on commit RELEASE_COMMIT), unless a figure names another run.
 
 Pins
 ----
+
+The macro is 406.8 um by 187.2 um (76,144 um2). Its pins are listed below in the order of the
+cell lna, which is the macro with its four coils, followed by the coil pins of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -30,25 +33,75 @@ Pins
      - antenna side, 50 ohm, AC coupled inside (Cin, 5 pF)
    * - rfout
      - output
-     - to the mixer input, AC coupled inside (Cout, 3.2 pF)
+     - to the mixer input (50 ohm in parallel with 0.3 pF), AC coupled inside (Cout, 3.2 pF)
    * - iref
      - input
      - reference current, 50 uA into the pin, within 20% untrimmed
    * - trim0 to trim3
      - input
-     - trim code, trim3 the MSB, static CMOS levels
+     - trim code, trim3 the MSB, static 1.8 V CMOS levels
    * - pd
      - input
-     - power-down, active high
+     - power-down, active high, 1.8 V CMOS
    * - vdd_core
      - supply
-     - supply of the load Ld and Rd, tied to vdd in the application and read by the trim
+     - supply of Ld and Rd only, tied to vdd in the application and read by the trim
    * - vdd
      - supply
-     - 1.7 to 1.9 V
+     - 1.7 to 1.9 V, bias and follower
    * - vss
      - ground
-     -
+     - two ports, joined inside, one of them the ground end of Ls beside s1
+   * - gate_in
+     - coil
+     - Lg's input end, at the junction of Cin and Rg
+   * - g1
+     - coil
+     - Lg's gate end, M1's gate
+   * - s1
+     - coil
+     - Ls's upper end, M1's source
+   * - d1, s2
+     - coil
+     - the two ends of Lx, M1's drain and M2's source
+   * - d2
+     - coil
+     - Ld's lower end, M2's drain, Rd and the follower's gate
+
+The coils are not drawn. Connect them between the coil pins as in ip/lna.spice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - From
+     - To
+     - Inductance
+   * - Lg
+     - gate_in
+     - g1
+     - 5.5 nH
+   * - Ls
+     - s1
+     - vss (the port beside s1)
+     - 1.4 nH
+   * - Lx
+     - d1
+     - s2
+     - 2.5 nH
+   * - Ld
+     - vdd_core
+     - d2
+     - 8 nH
+
+Every figure of this datasheet takes each coil with a Q of 10 at 2.44 GHz, as a series resistance
+that is the same at DC. The kit's nfet has no gate resistance, so the cell lna also places M1's
+estimate (5.7 ohm) in series with Lg.
+
+.. figure:: lna_macro.png
+
+   The drawn macro. lna_core sits at the left edge beside the coil pins, lna_bias takes the right,
+   and the MIM arrays lie along the left and top edges.
 
 Operation
 ---------
@@ -136,8 +189,233 @@ command with `--at iref_scale=1.2`).
 When pd falls, the core current settles within 2% of its final value in 597 ns or less at every
 corner, mostly set by the Rg node at the input and by vg2.
 
+Trim procedure
+~~~~~~~~~~~~~~
+
+The DAC scales the mirror ratio from 0.80 to 1.28 of the reference in steps of 0.032. Trim each part
+once at 27 C and 1.8 V with trim/procedure.py:
+
+1. Step the code from 0 to 15 and read the vdd_core current at each code.
+2. Take the code whose current is closest to 4 mA, the lower code on a tie.
+3. Reject the part if that current is outside 3.84 to 4.16 mA, or if the readings do not move with
+   the code (an open pin).
+4. Store the code and hold it over supply and temperature.
+
+The untrimmed current sits 1% above 4 mA at the nominal reference, so a reference error of 20% in
+either direction is trimmed within the DAC's range. Core current against code, temperature and
+supply is plotted below.
+
+Linearity
+~~~~~~~~~
+
+The linearity bench trims the schematic, sweeps a single 2.44 GHz tone from -40 dBm in six levels that
+stay 10 dB or more under the input 1 dB compression point, and fits a1, a3 and a5 to the
+fundamental, with x the open-circuit voltage of the 50 ohm source. The fit is complex, so a3 keeps
+the size of its AM-PM part. IIP3 then comes from a two-tone run of the model at 2.440 and
+2.441 GHz. The swept schematic has one device a finger and carries the capacitances of the
+extracted macro, each placed on the level of the schematic that holds both of its nets, so the
+sweep and the extracted macro agree within 0.06 dB in S21.
+
+The cubic leaves out two things. Second-order terms are not in it, and in a two-tone test a
+second-order product that the bias network or the tuned load turns back into the band adds to the
+third-order product. It also has no memory. Each level of the sweep is read after 8 ns, so slow
+shifts of the bias under a large signal (the Rg node and the follower sink) are not in a1 and a3.
+Over the six swept levels the fit lies within 0.0002 dB of the swept points at every corner, and
+its fifth-order term is at most 0.08 of the third-order term at the top level. A two-tone run on the
+schematic transistors at ss_cold, -30 dBm a tone and 10 MHz apart (`make two-tone`, run by hand on
+the netlists of commit c32777c, before the macro was drawn), gave IIP3 -5.57 dBm against the
+model's -5.23 dBm, so the model read 0.34 dB high there. The input 1 dB compression point is
+-15.1 dBm at tt and -17.1 dBm at ss_cold, where the follower clips.
+
+Model
+-----
+
+model/lna.sv is a real-number SystemVerilog model of the LNA with the pins of lna, in its order,
+for receiver simulations and long records. It stands in for the macro with its four coils.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Meaning
+   * - rfin
+     - real
+     - incident wave of the 50 ohm antenna source, V
+   * - rfout
+     - real
+     - voltage across the mixer input (50 ohm in parallel with 0.3 pF), V
+   * - iref
+     - real
+     - current into the pin, A
+   * - trim0 to trim3, pd
+     - logic
+     - as on the macro
+   * - vdd_core, vdd, vss
+     - real
+     - supply voltages, V
+
+Drive rfin with the voltage that the antenna's 50 ohm source puts across a matched 50 ohm load,
+which is half its open-circuit voltage. rfout / rfin is then S21, and the available power is
+rfin^2 / (2 x 50 ohm). A top level that drives rfin with the open-circuit voltage reads S21 6 dB
+high and IIP3 6 dB low. The model samples rfin every 10 ps (the parameter STEP), so keep what you
+drive on rfin below 50 GHz.
+
+The model follows the circuit:
+
+- The core current is I = k x 4 mA x (iref / 50 uA) x (0.80 + 0.032 code), with k the corner's
+  untrimmed k at its supply and temperature.
+- After pd falls, I stays at zero for the delay td, then rises with the time constant tau, so it
+  is within 2% at td + tau ln 50. A change of code or iref while the LNA runs moves I with tau.
+- The small-signal gain follows the current as g = G (I / Iref)^n. A gain proportional to the
+  current would miss the transistors by more than 1 dB over the codes.
+- The band of the tuned load is one resonator at f0 with a quality factor Q, scaled to unit gain at
+  2.44 GHz. It acts ahead of the non-linearity, so a blocker out of band is attenuated before it
+  compresses the model.
+- The follower clips when its output current reaches its sink current Isink, at Vclip = Isink x
+  48.7 ohm (the mixer input at 2.44 GHz). The output is Vclip tanh(u / Vclip), where u is the core's
+  g v + a3' v^3 on the band-filtered input v. a3' is chosen so that the third-order term of the
+  whole is a3 g / G, and IIP3 stays the same over the codes.
+- pd high, an unknown pd or trim bit, or vdd or vdd_core under 1.6 V gives rfout = 0 at once.
+
+Every parameter comes from the linearity bench at each corner, on the schematic with the macro's
+wiring: G and a3 from the staircase fit, Iref and Isink from an operating point at the trim code, k
+and n from the current and .sp S21 at codes 0 and 15, f0 and Q from .sp S21 at 2.0, 2.44 and
+3.0 GHz, and td and tau from the 50% and 2% times of a power-up transient. The bench writes them
+to fit.json in its run folder (model_k_untrimmed and so on), and you pass them to the model as its
+parameters. The release run gave:
+
+MODEL_PARAMETER_TABLE
+
+The same bench checks the model against the transistors at every corner. The rows are given in
+the table of electrical characteristics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Check
+     - Limit
+     - Worst
+   * - model_s21
+     - S21 at the trim code against .sp on the extracted macro
+     - 0.5 dB
+     - WORST_model_s21
+   * - model_code_s21
+     - S21 at codes 0, 7 and 15, and at iref 0.8 and 1.2 with the extracted macro's code, against
+       .sp on the extracted macro
+     - 0.5 dB
+     - WORST_model_code_s21
+   * - model_band
+     - S21 at 2.0 and 3.0 GHz against .sp on the extracted macro
+     - 1 dB
+     - WORST_model_band
+   * - model_p1db
+     - input 1 dB compression point against the transistors' sweep
+     - 1 dB
+     - WORST_model_p1db
+   * - model_settle
+     - core current within 2% after pd falls, against the power-up run of the extracted macro
+     - 10%
+     - WORST_model_settle
+
+The fit is made on the schematic and checked on the extracted macro, so these rows compare two
+different netlists. Only model_p1db compares the model with the schematic that it was fitted on.
+
+The model leaves out noise, the input match (S11), the output match (S22) and the reverse path.
+Its supply pins only switch it off, so it has no supply or temperature dependence within a corner,
+and its parameters are those of one corner. The band is one resonator, checked at 2.0 and 3.0 GHz
+only. The rise after pd falls is a delay and one pole fitted at 50% and 98%, so the shape between
+them is approximate. Second-order products and the slow bias shifts under a large signal are left
+out, as in the fit. In a two-tone run the model reads IIP3 within 0.05 dB of its formula.
+
+model/lna_tb.sv is a self-checking testbench of the model. It checks the two-tone IIP3 against
+the formula, the small-signal gain and the gain at codes 0, 7 and 15 and at both reference errors
+against the equations, the sign of a3 from the phase of the third-order product, the band edges
+against the resonator, the settling time against td + tau ln 50, compression at the clip, and zero
+output with pd high and without vdd_core. `make model-check` runs it in Icarus at two parameter
+sets.
+
+Noise
+-----
+
+NF is 2.85 dB at tt and 3.34 dB at ss_hot, the worst corner, over 2.40 to 2.48 GHz. The table
+splits F - 1 by part at 2.48 GHz, where F is worst over the band, on the whole extracted macro after
+the trim. M1, Lg and M1's gate resistance take two thirds of it. The resistive parts that a design
+change could remove (M1's gate resistance, Rd and the bias devices) take about a quarter at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Share at tt
+     - F - 1 at tt
+     - F - 1 at ss_hot
+   * - M1
+     - 31.7%
+     - 0.299
+     - 0.410
+   * - Lg
+     - 20.0%
+     - 0.182
+     - 0.216
+   * - M1's gate resistance
+     - 13.5%
+     - 0.123
+     - 0.146
+   * - M2
+     - 9.7%
+     - 0.091
+     - 0.148
+   * - Rd
+     - 9.1%
+     - 0.086
+     - 0.087
+   * - bias devices (lna_bias and the replica)
+     - 4.5%
+     - 0.040
+     - 0.029
+   * - follower (M3 and M4)
+     - 3.6%
+     - 0.033
+     - 0.034
+   * - Ls
+     - 3.3%
+     - 0.029
+     - 0.036
+   * - Ld
+     - 1.8%
+     - 0.016
+     - 0.019
+   * - Lx
+     - 1.5%
+     - 0.014
+     - 0.017
+   * - Rg
+     - 1.4%
+     - 0.013
+     - 0.013
+   * - total
+     - 100%
+     - 0.927
+     - 1.155
+
+The shares are of the output noise power at 2.44 GHz. The figures come from `make noise-budget` on
+commit e584114, whose totals reproduce the noise bench's NF within 0.005 dB at both corners.
+noise_budget.rst gives the budget at 2.44 GHz as well and says how the parts are found.
+
+Output match and isolation
+--------------------------
+
+The follower drives the mixer input as a voltage source of about 14 ohm, so the output is not
+matched to 50 ohm. If you place a filter or a switch between the LNA and the mixer, design it for
+this source. The s_params bench prints the worst S22 over 2.40 to 2.48 GHz and the worst S12 from
+0.1 to 10 GHz. They are not rows.
+
+PORTS_TABLE
+
 Layout views
-~~~~~~~~~~~~
+------------
 
 `make layout` writes the GDS of every drawn block to build/layout/. The Magic run that draws
 lna_macro also writes its LEF abstract, build/layout/lna_macro.lef, from the drawn cell and the
@@ -196,51 +474,6 @@ to the vss pin at the left edge, Lx from d1 to s2 and Ld from vdd_core to d2. Th
 are joined inside the macro, and the left one is the ground end of Ls that the replica's return is
 tied to. The lef check of `signoff run signoff/lna_macro.toml` compares the abstract with the
 layout, and that run ended with SIGNOFF PASS on commit 3d0057f.
-
-Trim procedure
-~~~~~~~~~~~~~~
-
-The DAC scales the mirror ratio from 0.80 to 1.28 of the reference in steps of 0.032. Trim each part
-once at 27 C and 1.8 V with trim/procedure.py:
-
-1. Step the code from 0 to 15 and read the vdd_core current at each code.
-2. Take the code whose current is closest to 4 mA, the lower code on a tie.
-3. Reject the part if that current is outside 3.84 to 4.16 mA, or if the readings do not move with
-   the code (an open pin).
-4. Store the code and hold it over supply and temperature.
-
-The untrimmed current sits 1% above 4 mA at the nominal reference, so a reference error of 20% in
-either direction is trimmed within the DAC's range. Core current against code, temperature and
-supply is plotted below.
-
-Linearity and the model
-~~~~~~~~~~~~~~~~~~~~~~~
-
-model/lna.sv is a real-number SystemVerilog model of the LNA for long records (full-band linearity,
-spectra, receiver simulations). It computes rfout = a1 x + a3 x^3, with x the open-circuit voltage of
-the 50 ohm source, and gives zero output while pd is high. Its parameters A1 and A3 come from the
-linearity bench at each corner (fit.json in the run folder). S21 is 2 v(rfout) / x, so 20 log10(2 a1)
-is the small-signal S21, and available input power is x^2 / (8 x 50 ohm).
-
-The linearity bench trims the schematic, sweeps a single 2.44 GHz tone from -40 dBm in six levels that
-stay 10 dB or more under the input 1 dB compression point, and fits a1, a3 and a5 to the
-fundamental. The fit is complex, so a3 keeps the size of its AM-PM part. IIP3 then comes from a
-two-tone run of the model at 2.440 and 2.441 GHz, and the model's S21 at -40 dBm is compared with
-.sp on the extracted macro. The swept schematic has one device a finger and carries the
-capacitances of the extracted macro, each placed on the level of the schematic that holds both of
-its nets, so the sweep and the extracted macro agree within 0.06 dB in S21.
-
-The cubic model leaves out two things. Second-order terms are not in it, and in a two-tone test a
-second-order product that the bias network or the tuned load turns back into the band adds to the
-third-order product. It also has no memory. Each level of the sweep is read after 8 ns, so slow
-shifts of the bias under a large signal (the Rg node and the follower sink) are not in a1 and a3.
-Over the six swept levels the fit lies within 0.0002 dB of the swept points at every corner, and
-its fifth-order term is at most 0.08 of the third-order term at the top level. A two-tone run on the
-schematic transistors at ss_cold, -30 dBm a tone and 10 MHz apart (`make two-tone`, run by hand on
-the netlists of commit c32777c, before the macro was drawn), gave IIP3 -5.57 dBm against the
-model's -5.23 dBm, so the model read 0.34 dB high there. The 1 dB compression
-point is reported apart, because the follower clips when its output current reaches its bias, and a
-clip is no cubic.
 
 Electrical characteristics
 --------------------------

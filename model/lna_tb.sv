@@ -36,7 +36,7 @@ module lna_tb;
   localparam real EMPTY_HZ = 2.443e9;
   localparam real BAND_LOW_HZ = 2.0e9;
   localparam real BAND_HIGH_HZ = 3.0e9;
-  localparam real SMALL_TONE_DBM = -40.0;
+  localparam real SMALL_TONE_DBM = -60.0;
   localparam real SETTLE_BAND = 0.02;
 
   // Windows: 1 us puts every two-tone product on a 1 MHz bin, 50 ns puts the single tones on
