@@ -14,7 +14,7 @@ At every corner you get at least 14.8 dB of S21 at 2.44 GHz after trim, an NF of
 and an IIP3 of -5.3 dBm or more from the model, from 12.7 mA of supply current at tt. These and
 every figure below come from the release runs of 2026-12-23 on the whole extracted macro
 (`signoff run signoff/lna.toml --release` and the same for lna_core, lna_bias, lna_sf and
-lna_macro, on commit RELEASE_COMMIT), unless a figure names another run.
+lna_macro, on commit 1a99890 for lna and 9db7c10 for the others), unless a figure names another run.
 
 Pins
 ----
@@ -122,8 +122,8 @@ You must switch the reference source off together with pd to save its current as
 
 The table gives the supply current of vdd and vdd_core together and the voltage of the iref pin
 with pd high, at the trimmed code. The iref pin sinks 50 uA at every point in the table. The own
-rows pd_current (every corner) and pd_current_hot (85 C with vdd at 1.7 and 1.9 V, on every
-corner's process) bound the supply current at 1 uA. The worst case is the fast process at 85 C and
+rows pd_current (every corner) and pd_current_hot (85 C with vdd at 1.7 and 1.9 V, on the tt, ss
+and ff processes) bound the supply current at 1 uA. The worst case is the fast process at 85 C and
 1.9 V, where the supplies draw 50.7 nA.
 
 .. list-table::
@@ -181,9 +181,10 @@ corner's process) bound the supply current at 1 uA. The worst case is the fast p
      - 9.9 mV
 
 These figures come from `signoff sim signoff/lna.toml pd_current --corner CORNER` on commit
-f5a5a46, run once for each of tt, ss_hot, ss_cold and ff_cold. Each run also simulates the two
-85 C points of pd_current_hot on its corner's process, and the ss points at 85 C are the same from
-ss_hot and ss_cold. With the reference 20% high, the pin sinks 60 uA at 15.6 mV at ss_hot (the same
+f5a5a46, run once for each of tt, ss_hot, ss_cold and ff_cold. Each run also simulated the two
+85 C points of pd_current_hot on its corner's process, and the ss points at 85 C were the same from
+ss_hot and ss_cold, so the row now runs them from ss_hot alone. The release run gave the same
+figures. With the reference 20% high, the pin sinks 60 uA at 15.6 mV at ss_hot (the same
 command with `--at iref_scale=1.2`).
 
 When pd falls, the core current settles within 2% of its final value in 597 ns or less at every
@@ -281,11 +282,84 @@ The model follows the circuit:
 Every parameter comes from the linearity bench at each corner, on the schematic with the macro's
 wiring: G and a3 from the staircase fit, Iref and Isink from an operating point at the trim code, k
 and n from the current and .sp S21 at codes 0 and 15, f0 and Q from .sp S21 at 2.0, 2.44 and
-3.0 GHz, and td and tau from the 50% and 2% times of a power-up transient. The bench writes them
-to fit.json in its run folder (model_k_untrimmed and so on), and you pass them to the model as its
-parameters. The release run gave:
+3.0 GHz, and td and tau from the 50% time and the 2% settling time of a power-up transient. The
+bench writes them to fit.json in its run folder (model_k_untrimmed and so on), and you pass them to
+the model as its parameters. k is read at the corner's own supply and temperature, so it differs
+from the untrimmed k of the trim, which is read at 27 C and 1.8 V. The release run gave:
 
-MODEL_PARAMETER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Name in lna.sv
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - k
+     - K_UNTRIMMED
+     - 1.0011
+     - 1.0066
+     - 0.9869
+     - 0.9941
+   * - Iref
+     - CURRENT_REF
+     - 3.980 mA
+     - 3.995 mA
+     - 3.922 mA
+     - 3.954 mA
+   * - G
+     - GAIN_REF
+     - 15.11 dB
+     - 16.19 dB
+     - 16.65 dB
+     - 14.76 dB
+   * - n
+     - GAIN_EXPONENT
+     - 0.349
+     - 0.367
+     - 0.327
+     - 0.316
+   * - a3
+     - A3
+     - -177 /V2
+     - -277 /V2
+     - -305 /V2
+     - -172 /V2
+   * - Vclip
+     - CLIP_V
+     - 0.333 V
+     - 0.320 V
+     - 0.304 V
+     - 0.358 V
+   * - f0
+     - BAND_HZ
+     - 2.464 GHz
+     - 2.570 GHz
+     - 2.522 GHz
+     - 2.379 GHz
+   * - Q
+     - BAND_Q
+     - 1.22
+     - 1.27
+     - 1.25
+     - 1.26
+   * - td
+     - ENABLE_DELAY
+     - 401 ns
+     - 411 ns
+     - 451 ns
+     - 400 ns
+   * - tau
+     - ENABLE_TAU
+     - 33.0 ns
+     - 40.9 ns
+     - 37.3 ns
+     - 25.8 ns
+
+G is given in dB (20 log10 of GAIN_REF), and a3 refers to rfin. The parameters are rounded here,
+and fit.json holds them in full. The resonator's Q near 1.2 comes from the input match and the
+tuned load together, which the band's single resonator stands for.
 
 The same bench checks the model against the transistors at every corner. The rows are given in
 the table of electrical characteristics:
@@ -300,24 +374,24 @@ the table of electrical characteristics:
    * - model_s21
      - S21 at the trim code against .sp on the extracted macro
      - 0.5 dB
-     - WORST_model_s21
+     - 0.054 dB (ss_cold)
    * - model_code_s21
      - S21 at codes 0, 7 and 15, and at iref 0.8 and 1.2 with the extracted macro's code, against
        .sp on the extracted macro
      - 0.5 dB
-     - WORST_model_code_s21
+     - 0.061 dB (ff_cold)
    * - model_band
      - S21 at 2.0 and 3.0 GHz against .sp on the extracted macro
      - 1 dB
-     - WORST_model_band
+     - 0.064 dB (ss_cold)
    * - model_p1db
      - input 1 dB compression point against the transistors' sweep
      - 1 dB
-     - WORST_model_p1db
+     - 0.85 dB (ff_cold)
    * - model_settle
      - core current within 2% after pd falls, against the power-up run of the extracted macro
      - 10%
-     - WORST_model_settle
+     - 0.45% (ff_cold)
 
 The fit is made on the schematic and checked on the extracted macro, so these rows compare two
 different netlists. Only model_p1db compares the model with the schematic that it was fitted on.
@@ -339,7 +413,7 @@ sets.
 Noise
 -----
 
-NF is 2.85 dB at tt and 3.34 dB at ss_hot, the worst corner, over 2.40 to 2.48 GHz. The table
+NF is 2.85 dB at tt and 3.33 dB at ss_hot, the worst corner, over 2.40 to 2.48 GHz. The table
 splits F - 1 by part at 2.48 GHz, where F is worst over the band, on the whole extracted macro after
 the trim. M1, Lg and M1's gate resistance take two thirds of it. The resistive parts that a design
 change could remove (M1's gate resistance, Rd and the bias devices) take about a quarter at tt.
@@ -412,7 +486,27 @@ matched to 50 ohm. If you place a filter or a switch between the LNA and the mix
 this source. The s_params bench prints the worst S22 over 2.40 to 2.48 GHz and the worst S12 from
 0.1 to 10 GHz. They are not rows.
 
-PORTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S22, worst over 2.40 to 2.48 GHz
+     - S12, worst over 0.1 to 10 GHz
+   * - tt
+     - -3.39 dB (2.40 GHz)
+     - -47.3 dB (6.3 GHz)
+   * - ss_hot
+     - -3.95 dB (2.40 GHz)
+     - -48.0 dB (5.8 GHz)
+   * - ss_cold
+     - -3.42 dB (2.40 GHz)
+     - -48.1 dB (6.0 GHz)
+   * - ff_cold
+     - -2.46 dB (2.40 GHz)
+     - -49.1 dB (6.6 GHz)
+
+These are the figures of the release run at the nominal reference. At iref 0.8 and 1.2 they move
+by less than 0.01 dB in S22 and 0.4 dB in S12.
 
 Layout views
 ------------
@@ -486,7 +580,8 @@ asks for, and "not run" where the row does not ask for that corner. The rows of 
 the whole macro from its extracted layout (capacitance only) with the lumped coils and M1's gate
 resistance estimate outside it, and IIP3 comes from the model. The block rows core_s11, dac_steps
 and follower_s21 extract their own block and take the rest from the schematics, with the macro's
-wiring on its ports.
+wiring on its ports. The release run still ran pd_current_hot at ss_cold, whose points at 85 C are
+those of ss_hot.
 
 .. include:: datasheet_table.rst
 
@@ -522,7 +617,8 @@ Verification
 ------------
 
 `make test` runs the unit tests, the model testbench in Icarus, the current-density check of the
-drawn paths and `signoff run` on the five configurations of signoff/. Two planted circuit faults
+drawn paths and `signoff run` on the five configurations of signoff/. The lef check of
+signoff/lna_macro.toml compares the macro's LEF with its layout. Two planted circuit faults
 are checked there: a half-width vsf mirror device in the bias schematic must fail model_s21, and Rd
 wired to vss in the macro's schematic and layout must fail the supply current. Two layout faults
 are checked as well: M1B's gate via on g1 must fail LVS of lna_core, and a single cut on the vg1

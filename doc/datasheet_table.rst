@@ -59,20 +59,20 @@
      - ``signoff run signoff/lna.toml``
    * - iip3
      - at least -12 dBm
-     - -3.676
-     - -5.084
-     - -5.273
-     - -3.733
-     - -5.273
+     - -3.673
+     - -5.081
+     - -5.271
+     - -3.73
+     - -5.271
      - model, a1 and a3 from the schematic sweep
      - ``signoff run signoff/lna.toml``
    * - model_s21
      - at most 0.5 dB
-     - 0.03281
-     - 0.04629
-     - 0.05223
-     - 0.02672
-     - 0.05223
+     - 0.03662
+     - 0.04438
+     - 0.05395
+     - 0.03096
+     - 0.05395
      - model against the extracted macro
      - ``signoff run signoff/lna.toml``
    * - core_current
@@ -173,6 +173,60 @@
      - 1.004
      - 1.004
      - extracted macro
+     - ``signoff run signoff/lna.toml``
+   * - pd_current
+     - at most 1 uA
+     - 0.0009085
+     - 0.002498
+     - 0.0004392
+     - 0.0007126
+     - 0.002498
+     - extracted macro
+     - ``signoff run signoff/lna.toml``
+   * - pd_current_hot
+     - at most 1 uA
+     - 0.01006
+     - 0.00308
+     - 0.00308
+     - 0.05066
+     - 0.05066
+     - extracted macro
+     - ``signoff run signoff/lna.toml``
+   * - model_code_s21
+     - at most 0.5 dB
+     - 0.06087
+     - 0.05974
+     - 0.05268
+     - 0.06108
+     - 0.06108
+     - model against the extracted macro
+     - ``signoff run signoff/lna.toml``
+   * - model_band
+     - at most 1 dB
+     - 0.04626
+     - 0.05546
+     - 0.0638
+     - 0.03497
+     - 0.0638
+     - model against the extracted macro
+     - ``signoff run signoff/lna.toml``
+   * - model_p1db
+     - at most 1 dB
+     - 0.1219
+     - 0.2974
+     - 0.04923
+     - 0.8454
+     - 0.8454
+     - model against the schematic sweep
+     - ``signoff run signoff/lna.toml``
+   * - model_settle
+     - at most 0.1
+     - 0.002213
+     - 0.001394
+     - 0.00127
+     - 0.004527
+     - 0.004527
+     - model against the extracted macro
      - ``signoff run signoff/lna.toml``
    * - core_s11
      - at most -7 dB

@@ -178,8 +178,9 @@ Findings
      - iref keeps its path to vss in power-down, so the operating point stays defined. The datasheet
        gives the pin's voltage and current in power-down and says that the reference source must be
        switched off with pd.
-     - Rows pd_current (every corner) and pd_current_hot (85 C at 1.7 and 1.9 V on every corner's
-       process), at most 1 uA, from benches/pd_current.sp.
+     - Rows pd_current (every corner) and pd_current_hot (85 C at 1.7 and 1.9 V on the tt, ss and
+       ff processes), at most 1 uA, from benches/pd_current.sp. The release run read 50.7 nA at
+       worst (ff, 85 C, 1.9 V) and 35.6 nA at ff, 1.7 V, 85 C.
    * - 23
      - The model has the ports x, pd and rfout, none of the macro's pins, acts on pd at once and has a
        flat gain from DC.

@@ -30,9 +30,10 @@ macro. vss and vdd_core are pins of the macro as well.
 
 Every row of the LNA is simulated on the whole macro extracted by Magic (capacitance only), with the
 lumped coils and M1's gate-resistance estimate outside it. The figures below come from the release
-runs of 2026-12-23 on commit 43f41fc: `signoff run signoff/lna.toml --release` over the four
-corners, and the same for the four drawn cells' own configurations (lna_core, lna_bias, lna_sf and
-lna_macro). All five ended with SIGNOFF PASS. doc/datasheet.rst gives every row at every corner.
+runs of 2026-12-23: `signoff run signoff/lna.toml --release` over the four corners on commit
+1a99890, and the same for the four drawn cells' own configurations (lna_core, lna_bias, lna_sf and
+lna_macro) on commit 9db7c10. All five ended with SIGNOFF PASS. doc/datasheet.rst gives every row
+at every corner.
 
 | Row | Specification | tt | Worst | Worst at | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -46,8 +47,14 @@ lna_macro). All five ended with SIGNOFF PASS. doc/datasheet.rst gives every row 
 | Supply current, vdd and vdd_core | at most 13 mA | 12.69 mA | | | extracted macro | power_up |
 | Settling after pd falls, to 2% | at most 1 us | 531 ns | 597 ns | ss_cold | extracted macro | power_up |
 | Gain, 2.44 GHz tone in transient | at least 11 dB | 15.14 dB | 14.78 dB | ff_cold | extracted macro | function |
-| IIP3, two-tone run of the model | at least -12 dBm | -3.68 dBm | -5.27 dBm | ss_cold | model, a1 and a3 from the schematic | linearity |
-| Model S21 against .sp on the transistors | at most 0.5 dB | 0.033 dB | 0.052 dB | ss_cold | model against the extracted macro | linearity |
+| Supply current with pd high, own row pd_current | at most 1 uA | 0.9 nA | 2.5 nA | ss_hot | extracted macro | pd_current |
+| The same at 85 C, 1.7 and 1.9 V, own row pd_current_hot | at most 1 uA | 10.1 nA | 50.7 nA | ff, 1.9 V | extracted macro | pd_current |
+| IIP3, two-tone run of the model | at least -12 dBm | -3.67 dBm | -5.27 dBm | ss_cold | model, a1 and a3 from the schematic | linearity |
+| Model S21 against .sp on the transistors | at most 0.5 dB | 0.037 dB | 0.054 dB | ss_cold | model against the extracted macro | linearity |
+| Model S21 at codes 0, 7, 15 and iref 0.8, 1.2, own row model_code_s21 | at most 0.5 dB | 0.061 dB | 0.061 dB | ff_cold | model against the extracted macro | linearity |
+| Model S21 at 2.0 and 3.0 GHz, own row model_band | at most 1 dB | 0.046 dB | 0.064 dB | ss_cold | model against the extracted macro | linearity |
+| Model input P1dB, own row model_p1db | at most 1 dB | 0.12 dB | 0.85 dB | ff_cold | model against the schematic sweep | linearity |
+| Model settling after pd falls, own row model_settle | at most 10% | 0.22% | 0.45% | ff_cold | model against the extracted macro | linearity |
 | S11 of the block row macro_s11 | at most -7 dB | -13.31 dB | -11.79 dB | ff_cold | extracted macro | macro_match |
 | S11 of the block row core_s11 | at most -7 dB | -13.31 dB | -11.80 dB | ff_cold | extracted core | core_match |
 | DAC step error, row dac_steps | at most 0.5 LSB | 0.29 LSB | 0.31 LSB | ff_cold | extracted bias | dac |
@@ -66,11 +73,24 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -40 C) a
 between them are run outside CI with `make crossings` and recorded in doc/crossings.rst.
 
 The linearity bench trims the schematic of the macro, sweeps one 2.44 GHz tone in six levels from
--40 dBm to 10 dB under the input 1 dB compression point (-15.1 dBm at tt, -17.1 dBm at ss_cold), fits
-a1, a3 and a5 to the fundamental and runs the real-number model (model/lna.sv) in Icarus for a
-two-tone IIP3 and its S21. The swept schematic has one device a finger, because the kit's body
-network is per instance (doc/notes/schematic_body_network.rst), and carries every capacitance of
-the extracted macro on the level of the schematic that holds both its nets (benches/wiring.py).
+-40 dBm to 10 dB under the input 1 dB compression point (-15.1 dBm at tt, -17.1 dBm at ss_cold), and
+fits a1, a3 and a5 to the fundamental. The swept schematic has one device a finger, because the
+kit's body network is per instance (doc/notes/schematic_body_network.rst), and carries every
+capacitance of the extracted macro on the level of the schematic that holds both its nets
+(benches/wiring.py).
+
+## Model
+
+model/lna.sv is a real-number SystemVerilog model with the pins of lna, for a receiver's top-level
+simulation. rfin carries the incident wave of the 50 ohm source (half its open-circuit voltage), so
+rfout / rfin is S21. The core current follows iref, the code and the corner's untrimmed k, and
+rises after pd falls with a fitted delay and time constant. The gain follows the current by a law
+fitted at codes 0 and 15, a resonator gives the band, and a tanh at the follower's sink current
+gives the clip. The linearity bench fits every parameter on the schematic at each corner
+(benches/model_fit.py), runs the model's self-checking testbench in Icarus with them, and checks the
+model against the transistors in the rows model_s21, model_code_s21, model_band, model_p1db and
+model_settle. doc/datasheet.rst gives the equations, the parameters of each corner and what the
+model leaves out.
 
 ## Drawn cells
 
@@ -82,7 +102,10 @@ the extracted macro on the level of the schematic that holds both its nets (benc
 | lna_macro | 76,144 um2 (406.8 um by 187.2 um) | 5,967 fF, the blocks' own included | layout/lna_macro.tcl, doc/lna_macro.png |
 
 The areas and wiring capacitances are the figures of the release runs of the cells' own
-configurations. Every cell passes the kit's KLayout DRC deck and Magic's full rules with zero errors
+configurations. The Magic run that draws lna_macro also writes its LEF abstract,
+build/layout/lna_macro.lef, with every pin on its own metal at the macro's edge and obstruction
+over the rest. The coil pins are the only pins with DIRECTION INOUT and USE ANALOG, and the
+sign-off's lef check of signoff/lna_macro.toml compares the abstract with the layout. Every cell passes the kit's KLayout DRC deck and Magic's full rules with zero errors
 and matches its schematic in LVS. In lna_core the replica M1B is spread through M1 in groups of 8 to
 3 about the row's centre and M2B through M2 in groups of 4 to 3, with dummies at both ends of each
 row, and every gate finger is contacted at both ends. g1 runs on met4 straps over both gate ends. In
@@ -157,7 +180,7 @@ Two commands set up and run everything:
 
 | Command | What it does |
 |---|---|
-| `make` | draws the layouts, then runs every bench at tt and prints its rows |
+| `make` | draws the layouts and the macro's LEF, then runs every bench at tt and prints its rows |
 | `make test` | runs the unit tests and the model testbench, draws the layouts, checks their current density, writes the macro's wiring for the block configurations, then runs `signoff run` on the five configurations of signoff/ |
 
 CI runs .ci/run, which installs the Python packages and calls `make test`. All five configurations
@@ -184,6 +207,7 @@ Design runs outside CI:
 | `make mismatch-split` | splits the untrimmed current spread into DAC, mirror and replica over 60 seeds |
 | `make two-tone` | two-tone IIP3 on the schematic at ss_cold (CORNER=...) against the model's |
 | `make datasheet` | bias sweeps at the four corners, then the datasheet's plots and table |
+| `make noise-budget` | noise of the extracted macro by part at tt and ss_hot (doc/noise_budget.rst) |
 
 ## Documents
 
@@ -191,4 +215,5 @@ Design runs outside CI:
 - doc/design_review.rst: findings of the plan's review and what covers each.
 - doc/lx_sweep.rst: the choice of the interstage coil.
 - doc/crossings.rst: the rows at the crossings of the corners.
+- doc/noise_budget.rst: the noise budget by part, written by `make noise-budget`.
 - doc/notes/: design failures met on the way, with cause and fix.
