@@ -48,13 +48,13 @@ build/wiring/%.spice: build/extracted/lna_macro.spice build/extracted/%.spice be
 
 # Current density of the drawn paths, from the branch currents at every corner
 DENSITY_CORNERS := tt ss_hot ss_cold ff_cold
+# The corners run side by side, one thread each, and any that fails stops the target.
 current-density: $(BLOCKS:%=build/layout/%.gds)
 	@mkdir -p build/currents
-	@for corner in $(DENSITY_CORNERS); do \
-	  echo "== branch_currents at $$corner"; \
-	  signoff sim benches/design/currents.toml branch_currents --corner $$corner --schematic -j 1 --out build/currents/$$corner \
-	    > build/currents/$$corner.log 2>&1 || { cat build/currents/$$corner.log; exit 1; }; \
-	done
+	@for corner in $(DENSITY_CORNERS); do echo $$corner; done | \
+	  xargs -P 4 -I CORNER sh -c 'echo "== branch_currents at CORNER"; \
+	    signoff sim benches/design/currents.toml branch_currents --corner CORNER --schematic -j 1 --out build/currents/CORNER \
+	      > build/currents/CORNER.log 2>&1 || { cat build/currents/CORNER.log; exit 255; }'
 	$(PYTHON) benches/current_density.py build/currents
 
 # Typical corner, every bench, then the table of rows

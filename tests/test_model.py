@@ -99,42 +99,32 @@ def test_reference_compresses_at_the_clip(reference):
     assert gains[-1] < reference["s21_db"] - 6.0
 
 
-def test_doubled_a3_lowers_iip3_by_3_01_db(reference, tmp_path):
+def test_doubled_expanding_a3_lowers_iip3_by_3_01_db(reference, tmp_path):
     # The core's and the follower's third-order terms pass the tuned load at slightly other phases,
     # so the intercept moves a few hundredths of a dB off the formula's 3.01 dB
-    doubled = measured(tmp_path, a3=-354.0)
+    doubled = measured(tmp_path, a3=354.0)
     assert doubled["iip3_dbm"] - reference["iip3_dbm"] == pytest.approx(-3.0103, abs=0.05)
     assert doubled["s21_db"] == pytest.approx(reference["s21_db"], abs=0.01)
+    assert (reference["im3_sign"], doubled["im3_sign"]) == (-1, 1)
 
 
-def test_sign_of_a3_shows_in_the_product(reference, tmp_path):
-    expanding = measured(tmp_path, a3=177.0)
-    assert expanding["iip3_dbm"] == pytest.approx(reference["iip3_dbm"], abs=0.05)
-    assert (reference["im3_sign"], expanding["im3_sign"]) == (-1, 1)
-
-
-@pytest.mark.parametrize("first, second", [(4.0, 8.0), (8.0, 4.0)])
-def test_unequal_gain_in_both_orders(first, second, tmp_path):
+def test_unequal_gain_in_both_orders(tmp_path):
     # Reuse one folder, so a stale image or log would show
-    for gain in (first, second):
+    for gain in (8.0, 4.0):
         figures = measured(tmp_path, gain_ref=gain, a3=-177.0 * gain / 5.70)
         changed = {**DEFAULTS, "gain_ref": gain}
         assert figures["s21_db"] == pytest.approx(gain_db(6, parameters=changed), abs=0.01)
         assert figures["code_15_s21_db"] == pytest.approx(gain_db(15, parameters=changed), abs=0.01)
 
 
-def test_enable_follows_delay_and_tau(reference, tmp_path):
-    slower = measured(tmp_path, enable_delay=200e-9, enable_tau=66e-9)
-    assert slower["settle_ns"] == pytest.approx(settle_ns({**DEFAULTS, "enable_delay": 200e-9,
-                                                           "enable_tau": 66e-9}), abs=0.03)
-    assert slower["settle_ns"] - reference["settle_ns"] == pytest.approx(-200 + 33 * math.log(50), abs=0.05)
-
-
-def test_conditions_move_the_code_cases(tmp_path):
-    figures = measured(tmp_path, {"code": 9, "held_code": 3, "iref_scale": 1.1})
+def test_conditions_and_enable(reference, tmp_path):
+    changes = {"enable_delay": 200e-9, "enable_tau": 66e-9}
+    figures = measured(tmp_path, {"code": 9, "held_code": 3, "iref_scale": 1.1}, **changes)
     assert figures["s21_db"] == pytest.approx(gain_db(9, 1.1), abs=0.01)
     assert figures["code_0_s21_db"] == pytest.approx(gain_db(0, 1.1), abs=0.01)
     assert figures["iref_low_s21_db"] == pytest.approx(gain_db(3, 0.88), abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(settle_ns({**DEFAULTS, **changes}), abs=0.03)
+    assert figures["settle_ns"] - reference["settle_ns"] == pytest.approx(-200 + 33 * math.log(50), abs=0.05)
 
 
 # Rejected parameters

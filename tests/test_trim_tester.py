@@ -30,8 +30,7 @@ def run_tester(folder, corner="tt", iref_scale=None, top="lna.spice", netlist="c
                 "SIGNOFF_DIR": str(folder),
                 "SIGNOFF_VDD": vdd,
                 "SIGNOFF_TEMP": temp,
-                "SIGNOFF_CORNER": corner,
-                "SIGNOFF_SEED": "1"}
+                "SIGNOFF_CORNER": corner}
     if iref_scale is not None:
         environ["SIGNOFF_IREF_SCALE"] = str(iref_scale)
     for name, value in (changes or {}).items():
@@ -62,6 +61,20 @@ def readings(stdout):
 
 
 # Known codes
+
+def test_mismatch_sample_skips_the_plain_deck_search(tmp_path):
+    # A search program that fails shows whether the repeat ran
+    failing = tmp_path / "ngspice"
+    failing.write_text("#!/bin/sh\nexit 1\n")
+    failing.chmod(0o755)
+    done = run_tester(tmp_path, changes={"SIGNOFF_SEED": "3"}, options=["--ngspice", str(failing)])
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert list(values) == FIGURES[:-2]
+    assert values["trim_code"] == 6
+    assert "not repeated on mismatch sample 3" in done.stdout
+    assert run_tester(tmp_path, options=["--ngspice", str(failing)]).returncode == 1
+
 
 @pytest.mark.parametrize("iref_scale, code", [(0.8, 14), (1.0, 6), (1.2, 1)])
 def test_known_code_at_each_reference(tmp_path, iref_scale, code):

@@ -341,7 +341,11 @@ def main(argv=None):
         for name, value in figures.items():
             print(f"{name} = {value:.6g}", flush=True)
 
-        # Repeat the search in a plain deck
+        # Repeat the search in a plain deck, except on a mismatch sample
+        # trim_agreement reads the nominal runs only, so a sample's repeat would be read by no row.
+        if run.seed:
+            print(f"plain-deck search not repeated on mismatch sample {run.seed}", flush=True)
+            return 0
         deck = write_deck(run.folder / "trim_search.sp", "LNA trim search cross-check", run, top, [SEARCH])
         code, rejected = search_code(options.ngspice, deck, run.folder, environ)
         print(f"plain-deck search chose code {code}, rejected {rejected}", flush=True)
