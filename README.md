@@ -190,12 +190,15 @@ in the macro's schematic and layout by the supply current). Two layout faults ar
 M1B's gate via on g1 by LVS of lna_core, and a single cut on the vg1 stub of lna_bias by the
 current-density check. signoff/pending lists the open items, each with its reason.
 
-In a fresh clone of commit ba98fe8 on 8 cores, with a copy of the lock beside it and an
-empty HOME, .ci/run took 16 min 52 s, of which `make test` took 1,007 s. The unit tests took 39 s.
-The sign-off logs give the longest items: for signoff/lna.toml 412 s of rows (the trim bench with
-its mismatch samples and the linearity bench are most of it) and 151 s for the two planted circuit
-faults, and for signoff/lna_bias.toml 206 s for its planted fault, which reruns the current-density
-check in a copy. The current-density check itself took 75 to 100 s in runs of its own.
+In a fresh clone of commit 6f18d79 on this 8-core machine, with a copy of the lock beside it and
+an empty HOME, .ci/run took 24 min 47 s, of which `make test` took 1,481 s. The unit tests took
+121 s. The sign-off logs give the longest items: for signoff/lna.toml 543 s of rows (the trim bench
+with its mismatch samples and the linearity bench are most of it) and 326 s for the two planted
+circuit faults, and for signoff/lna_bias.toml 219 s for its planted fault, which reruns the
+current-density check in a copy. The clone of the commit before it, b13712c, took 34 min 11 s
+(rows 875 s). Two changes took the difference: the trim tester no longer repeats the plain-deck
+search on a mismatch sample, whose repeat no row reads (trim_agreement reads the nominal runs at
+tt, ss_cold and ff_cold), and `make current-density` runs its four corners side by side.
 
 Design runs outside CI:
 
