@@ -78,9 +78,10 @@ def band_lines(suffix):
     return lines
 
 
-def tone_lines(name, changes):
+def tone_lines(name, changes, before=()):
     lines = [f"alterparam {change}" for change in changes]
-    return lines + ["reset", f"sp lin 1 {fit.TONE_HZ!r} {fit.TONE_HZ!r}", f"let {name} = db(s_2_1)", f"print {name}"]
+    return lines + ["reset", *before, f"sp lin 1 {fit.TONE_HZ!r} {fit.TONE_HZ!r}", f"let {name} = db(s_2_1)",
+                    f"print {name}"]
 
 
 def sp_deck(run):
@@ -105,11 +106,14 @@ def model_deck(run, cells, code):
                "let sink_current = sink_current + @m.xlna.xmacro.xsf.xm4_{$finger}.msky130_fd_pr__nfet_01v8[id]",
                "end", "print current sink_current", *band_lines("db")]
     for name, changed in (("code_0", 0), ("code_15", 15)):
-        control += [f"alterparam code={changed}", "reset", "op", f"let {name}_current = -i(vcore)",
-                    f"print {name}_current", f"sp lin 1 {fit.TONE_HZ!r} {fit.TONE_HZ!r}",
-                    f"let {name}_db = db(s_2_1)", f"print {name}_db"]
+        control += tone_lines(f"{name}_db", [f"code={changed}"],
+                              ["op", f"let {name}_current = -i(vcore)", f"print {name}_current"])
     control.append(".endc")
     return deck_text("* LNA linearity, model readings on the schematic", run, cells, PORTS, control, code)
+
+
+# Power-up runs: the schematic's for the model, the extracted macro's to check it
+POWER_UP_RUNS = {"schematic": "power_up_schematic", "extracted macro": "power_up_macro"}
 
 
 def power_up_deck(run, cells, where):
@@ -217,7 +221,7 @@ def read_figures(output, names, where):
 def read_power_up(job, run, where):
     output = job.result()
     check_conditions(output, run, f"of the power-up of the {where}")
-    trim_code(output, run.folder / f"power_up_{where.split()[-1]}" / "power_up.log")
+    trim_code(output, run.folder / POWER_UP_RUNS[where] / "power_up.log")
     return read_figures(output, ("half_ns", "settle_ns"), f"the power-up of the {where}")
 
 
@@ -230,8 +234,8 @@ def measure(run, environ):
         trim_job = pool.submit(simulate, run.folder / "trim", "trim", trim_deck(run, cells), environ)
         sp_job = pool.submit(simulate, run.folder / "sp", "sp", sp_deck(run), environ)
 
-        # Time the power-up of both, the schematic for the model and the extracted macro to check it
-        power_jobs = {where: pool.submit(simulate, run.folder / f"power_up_{where.split()[-1]}", "power_up",
+        # Time the power-up of both
+        power_jobs = {where: pool.submit(simulate, run.folder / POWER_UP_RUNS[where], "power_up",
                                          power_up_deck(run, netlist, where), environ)
                       for where, netlist in (("schematic", cells), ("extracted macro", run.netlist))}
         code = trim_code(trim_job.result(), run.folder / "trim" / "trim.log")
@@ -257,9 +261,9 @@ def measure(run, environ):
         sp_output = sp_job.result()
         check_conditions(sp_output, run, "of the S21 run")
         sp_code = trim_code(sp_output, run.folder / "sp" / "sp.log")
-        names = ["s21_sp_db", "band_low_sp_db", "band_high_sp_db", *(f"{name}_sp_db" for name in CODE_CASES),
-                 *(f"{name}_sp_db" for name in IREF_CASES)]
-        transistor = read_figures(sp_output, names, "the S21 run")
+        s21_sp = printed(sp_output, "s21_sp_db", "the S21 run")
+        transistor = {f"{name}_s21_db": printed(sp_output, f"{name}_sp_db", "the S21 run")
+                      for name in ("band_low", "band_high", *CODE_CASES, *IREF_CASES)}
         print(f"trim code {code} on the schematic, {sp_code} on the extracted macro", flush=True)
 
         # Read the schematic for the gain law, the band and the clip
@@ -304,8 +308,6 @@ def measure(run, environ):
         raise BenchError(f"the model run failed: {error}") from None
 
     # Check the model against the transistors
-    transistor = {f"{name}_s21_db": transistor[f"{name}_sp_db"]
-                  for name in ("band_low", "band_high", *CODE_CASES, *IREF_CASES)}
     code_error, code_case = model_fit.worst_difference(model, transistor, model_fit.CODE_CASES)
     band_error, band_case = model_fit.worst_difference(model, transistor, model_fit.BAND_CASES)
     small_signal = 10.0 ** (model["s21_db"] / 20.0)
@@ -323,8 +325,8 @@ def measure(run, environ):
                "fit_residual_db": coefficients["residual_db"],
                "top_level_dbm": staircase[-1], "p1db_dbm": p1db,
                "iip3_dbm": model["iip3_dbm"], "iip3_formula_dbm": formula, "model_tone_dbm": tone,
-               "s21_sp_db": printed(sp_output, "s21_sp_db", "the S21 run"), "s21_model_db": model["s21_db"],
-               "s21_error_db": fit.s21_error_db(model["s21_db"], printed(sp_output, "s21_sp_db", "the S21 run")),
+               "s21_sp_db": s21_sp, "s21_model_db": model["s21_db"],
+               "s21_error_db": fit.s21_error_db(model["s21_db"], s21_sp),
                "code_s21_error_db": code_error, "band_error_db": band_error,
                "model_p1db_dbm": model_p1db, "p1db_error_db": abs(model_p1db - p1db),
                "settle_ns": powered["extracted macro"]["settle_ns"], "model_settle_ns": model["settle_ns"],

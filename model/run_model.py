@@ -120,9 +120,6 @@ def run_model(parameters, folder, conditions=None, iverilog=None, vvp=None, mode
     """Compile and run the model testbench in folder, return its figures and compression sweep."""
     parameters = checked(parameters, DEFAULTS, "model parameters")
     conditions = checked(conditions or {}, CONDITIONS, "conditions")
-    missing = [name for name in PARAMETERS if name not in parameters]
-    if missing:
-        raise ModelError(f"no value for {', '.join(missing)}")
     iverilog = iverilog or os.environ.get("IVERILOG", "iverilog")
     vvp = vvp or os.environ.get("VVP", "vvp")
     folder = Path(folder).resolve()

@@ -5,7 +5,8 @@ Symptom
 -------
 
 With the band resonator between the core's cubic and the follower's tanh, the testbench's
-two-tone check failed for a gain of 8 and a3 of -250: the third-order products read 4 to 7% above
+two-tone check failed for a gain of 8 and a3 of -250 (`python3 -m pytest tests/test_model.py` on
+the working tree that became commit 1d35792): the third-order products read 4 to 7% above
 3/4 a3 A^3, and a doubled a3 moved IIP3 by 2.98 dB instead of 3.01 dB.
 
 Cause

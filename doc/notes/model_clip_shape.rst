@@ -6,7 +6,8 @@ Symptom
 
 The first cut of the model put the fitted cubic ahead of a hard clip at the follower's sink
 current times the mixer input's impedance (about 0.35 V at tt). With the tt figures of the
-linearity bench (a1 2.849 and a3 -22.1 in x, input P1dB -15.12 dBm on the transistors), the
+linearity bench (`signoff sim signoff/lna.toml linearity --corner tt` on commit ffa7748: a1 2.849
+and a3 -22.1 in x, input P1dB -15.12 dBm on the transistors), the
 model compressed by 1 dB only at -13.4 to -13.7 dBm, 1.5 to 1.7 dB late (a sweep of the model's
 equations in Python, with clip levels from 0.33 to 0.38 V).
 

@@ -6,11 +6,13 @@ Symptom
 
 Three checks of model/lna_tb.sv failed on parameters that the model handles correctly:
 
-- The two-tone products missed 3/4 a3 A^3 by 1.1% at -60 dBm a tone, more than at -50 dBm.
+- The two-tone products missed 3/4 a3 A^3 by 1.1% at -60 dBm a tone, more than at -50 dBm
+  (`make model-check` at its default parameters, on the working tree that became commit 1d35792).
 - Under the planted fault vsf_mirror_half_width, the release run of signoff/lna.toml on commit
   9db7c10 stopped at ss_cold with "S21 16.1325 dB, the gain law gives 16.1429 dB", so the
   fault's row model_s21 had no value at that corner and the fault check failed.
-- The first two-tone checks at -40 dBm failed on fifth-order terms of the clip.
+- The first two-tone checks at -40 dBm failed on fifth-order terms of the clip, in the linearity
+  bench at tt (`signoff sim signoff/lna.toml linearity --corner tt` on the same working tree).
 
 Cause
 -----
