@@ -1,6 +1,6 @@
 * LNA core
 
-.subckt lna_core g1 s1 d1 s2 d2 vg1 vg2 vss
+.subckt lna_core g1 s1 d1 s2 d2 vg1 vg2 vss vss_in
 
 * Amplifying pair, 10 um fingers throughout
 * One instance a finger, as drawn and as extracted. The kit's nfet has a 50 ohm body
@@ -159,26 +159,28 @@ xm2b_23 vg1 vg2 rep_d vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.57 pd
 xm2b_24 vg1 vg2 rep_d vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.57 pd=10.29 ps=11.15
 
 * Source copy of the Ls drop
+* The bank returns on vss_in, the ground end of Ls, and not on the ring, so it copies the
+* drop of Ls against the same node.
 * Ls (1.4 nH) loses 2.15 ohm at DC, so the replica at 3/8 of the current needs 5.7 ohm.
 * The head resistance of res_high_po sets the width, so 18 parallel units of about 102 ohm are used.
 * At l=0.5 Magic's rules find the body 0.34 um long after the contact ends, so l=0.51.
-xrs1 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs2 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs3 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs4 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs5 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs6 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs7 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs8 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs9 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs10 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs11 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs12 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs13 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs14 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs15 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs16 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs17 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrs18 rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs1 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs2 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs3 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs4 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs5 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs6 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs7 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs8 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs9 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs10 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs11 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs12 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs13 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs14 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs15 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs16 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs17 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs18 rep_s vss_in vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 .ends lna_core

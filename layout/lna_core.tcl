@@ -326,8 +326,8 @@ foreach group $groups(1) {
 }
 
 # Return the bank's outer heads to the left edge on a met4 plate of their own
-# The plate meets the ring only at the left edge, where the ground end of Ls joins the macro,
-# so the replica's 1.5 mA shares no metal with the ring or other returns.
+# The plate is the port vss_in and never meets the ring, so the replica's 1.5 mA returns at the
+# ground end of Ls and shares no metal with the ring or other returns.
 set gaps {}
 foreach group $groups(1) {
     lassign $group kind nf xc
@@ -346,10 +346,6 @@ foreach {lo hi} $outer row {lower upper} {
 }
 set plate [list [lindex $outer 0] [lindex $outer 3]]
 rect metal4 0 [lindex $plate 0] $bank_hi [lindex $plate 1]
-set star [list [expr {$bank_lower - 1.5}] [expr {$bank_upper + 1.5}]]
-foreach {layer inset} {metal2 0.1 metal3 0.1 via1 0.2 via2 0.2 via3 0.2} {
-    rect $layer $inset [lindex $star 0] [expr {1.0 - $inset}] [lindex $star 1]
-}
 
 # Substrate ring, and a tap between the rows
 puts "lna_core: drawing the substrate ring"
@@ -374,7 +370,7 @@ rect psd $ring [expr {$tap - 0.205}] $inner_right [expr {$tap + 0.205}]
 rect locali $ring [expr {$tap - 0.205}] $inner_right [expr {$tap + 0.205}]
 rect psc [expr {$ring + 0.3}] [expr {$tap - 0.085}] [expr {$inner_right - 0.3}] [expr {$tap + 0.085}]
 
-# Label the ports, RF and vss at the left edge and the bias inputs at the right
+# Label the ports, RF and vss_in at the left edge, and the bias inputs and vss at the right
 proc port_label {name layer x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $name c $layer
@@ -384,7 +380,8 @@ foreach {row net} {1 s1 1 d1 2 s2 2 d2} {
     port_label $net metal3 0.5 [expr {$row_y($row) + ($lo + $hi) / 2.0}]
 }
 port_label g1 metal4 0.5 [expr {([lindex $strap(upper) 0] + [lindex $strap(upper) 1]) / 2.0}]
-port_label vss metal4 0.5 [expr {([lindex $plate 0] + [lindex $plate 1]) / 2.0}]
+port_label vss_in metal4 0.5 [expr {([lindex $plate 0] + [lindex $plate 1]) / 2.0}]
+port_label vss metal1 [expr {$ring_right - 0.5}] 0.5
 lassign [dict get $bars(2) vg1] lo hi
 port_label vg1 metal3 [expr {$ring_right - 0.5}] [expr {$row_y(2) + ($lo + $hi) / 2.0}]
 port_label vg2 metal2 [expr {$ring_right - 0.5}] [expr {([lindex $vg2_exit 0] + [lindex $vg2_exit 1]) / 2.0}]

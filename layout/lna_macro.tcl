@@ -36,6 +36,7 @@ set pin_kinds {
     vdd_core {bidirectional power} vdd {bidirectional power} vss {bidirectional ground}
     gate_in {bidirectional analog} g1 {bidirectional analog} s1 {bidirectional analog}
     d1 {bidirectional analog} s2 {bidirectional analog} d2 {bidirectional analog}
+    vss_in {bidirectional ground}
 }
 
 # Label a port on a metal pad of the top cell, 0.1 um inside the macro edge
@@ -50,6 +51,8 @@ proc pin {name layer x1 y1 x2 y2} {
         set y 0.1
     } elseif {$x1 == 0} {
         set x 0.1
+    } elseif {$x2 == $::right_edge} {
+        set x [expr {$x2 - 0.1}]
     } else {
         set y [expr {$y2 - 0.1}]
     }
@@ -141,7 +144,8 @@ foreach block {lna_core lna_bias lna_sf} {
 
 # Check each port's layer against the wiring drawn below
 set expected {
-    lna_core {g1 metal4 s1 metal3 d1 metal3 s2 metal3 d2 metal3 vg1 metal3 vg2 metal2 vss metal4}
+    lna_core {g1 metal4 s1 metal3 d1 metal3 s2 metal3 d2 metal3 vg1 metal3 vg2 metal2 vss metal1
+              vss_in metal4}
     lna_bias {iref metal3 trim0 metal3 trim1 metal3 trim2 metal3 trim3 metal3 pd metal3
               vg1 metal3 vg2 metal3 vsf metal3 vdd metal3 vss metal3}
     lna_sf {d2 metal3 out metal3 vsf metal2 vdd metal3 vss metal3}
@@ -155,6 +159,12 @@ foreach {block layers} $expected {
         set block_port($block,$name) $found
     }
 }
+
+# Take the right edge from the bias, the widest block
+load lna_bias
+select top cell
+lassign [box values] x1 y1 bias_x2 y2
+select clear
 
 load lna_macro
 box 0 0 0 0
@@ -170,6 +180,7 @@ set bias_x 97.0
 set bias_y 3.0
 set vss_trunk {68.0 74.0}
 set vdd_trunk {77.0 81.0}
+set right_edge [expr {$bias_x + $bias_x2}]
 
 # Move the port positions into the macro
 foreach {block short x0 y0} [list lna_core core 0 $core_y lna_bias bias $bias_x $bias_y lna_sf sf $sf_x $sf_y] {
@@ -211,26 +222,47 @@ set rd_x2 [expr {$rd_x + 5.73}]
 stack [expr {$rd_x + 0.1}] [expr {$rd_y + 0.15}] [expr {$rd_x2 - 0.1}] [expr {$rd_y + 2.0}] metal1 metal4
 stack [expr {$rd_x + 0.1}] [expr {$rd_y + 5.15}] [expr {$rd_x2 - 0.1}] [expr {$rd_y + 7.0}] metal1 metal4
 
-# Place the vdd_core decoupling above the follower, vdd_core bar below and vss bar above
-set cdec_y [expr {$sf_y + 20.0}]
-lassign [mim cdec 0 $cdec_y 25 4 2 -1] cdec_w cdec_h
-set cdec_top [expr {$cdec_y + $cdec_h}]
-pin vdd_core metal4 0 [expr {$cdec_y - 2.5}] 4.0 [expr {$cdec_y - 0.5}]
-rect metal4 $rd_x [expr {$rd_y + 5.15}] $rd_x2 [expr {$cdec_y - 2.5}]
-
 # Place Cout right of the follower, sf_out bar below and rfout bar above
-set cout_x [expr {$cdec_w + 2.0}]
+set cout_x 113.04
 set cout_y [expr {[lindex $sf(out) 1] + 0.6}]
 lassign [mim cout $cout_x $cout_y 20 2 2 -1] cout_w cout_h
 set cout_top [expr {$cout_y + $cout_h}]
-set top_edge [expr {$cdec_top + 2.5}]
-pin rfout metal4 [expr {$cout_x + 25.0}] [expr {$cout_top + 0.5}] [expr {$cout_x + 29.0}] $top_edge
 
 # Place the vg2 bypass right of Cout, vg2 bar below and vss bar above
 set cbyp_x [expr {$cout_x + $cout_w + 6.0}]
 set cbyp_y $cout_y
 lassign [mim cbyp $cbyp_x $cbyp_y 25 2 2 -1] cbyp_w cbyp_h
 set cbyp_top [expr {$cbyp_y + $cbyp_h}]
+
+# Take rfout up from Cout's bar and out to the right edge above the bypass
+set rfout_y [expr {$cbyp_top + 3.5}]
+rect metal4 [expr {$cout_x + 25.0}] [expr {$cout_top + 0.5}] [expr {$cout_x + 29.0}] [expr {$rfout_y + 2.0}]
+pin rfout metal4 [expr {$cout_x + 25.0}] $rfout_y $right_edge [expr {$rfout_y + 2.0}]
+
+# Place the damped decoupling in a row above, vdd_core at the left and vdd at the right
+# Each array has its top plates on the bar below it and its bottom plates on the bar above,
+# which feeds a row of 16 poly units to the vss bar at the top edge.
+set dec_y [expr {$rfout_y + 5.5}]
+lassign [mim cdec_core 0 $dec_y 25 7 6 -1] dec_w dec_h
+set cvdd_x [expr {$dec_w + 8.0}]
+mim cdec_vdd $cvdd_x $dec_y 25 7 6 -1
+set dec_top [expr {$dec_y + $dec_h}]
+set bank_y [expr {$dec_top + 3.3}]
+foreach {name x} [list rdec_core 2.0 rdec_vdd [expr {$cvdd_x + 2.0}]] {
+    device $name $x $bank_y res_high_po_5p73 w 5.73 l 0.51 nx 16 guard 0
+    set x2 [expr {$x + 15 * 6.21 + 5.73}]
+    set lower [list [expr {$bank_y + 0.06}] [expr {$bank_y + 2.105}]]
+    set upper [list [expr {$bank_y + 2.555}] [expr {$bank_y + 4.6}]]
+    stack $x [lindex $lower 0] $x2 [lindex $lower 1] metal1 metal4
+    rect metal4 $x [expr {$dec_top + 0.5}] $x2 [lindex $lower 1]
+    stack $x [lindex $upper 0] $x2 [lindex $upper 1] metal1 metal5
+}
+set top_edge [expr {$bank_y + 6.6}]
+rect metal5 0 [expr {$bank_y + 2.555}] $right_edge $top_edge
+
+# Tie vdd_core's bar to Rd's upper head and to its pin
+pin vdd_core metal4 0 [expr {$dec_y - 2.5}] 4.0 [expr {$dec_y - 0.5}]
+rect metal4 $rd_x [expr {$rd_y + 5.15}] $rd_x2 [expr {$dec_y - 2.5}]
 
 # Draw the RF wiring
 puts "lna_macro: drawing the RF wiring"
@@ -260,22 +292,20 @@ pin g1 metal4 0 [expr {$y - 1.0}] 2.3 [expr {$y + 1.0}]
 # Draw the supplies
 puts "lna_macro: drawing the supplies"
 
-# Tie vss to the core at the ground end of Ls, where the replica's return ends
-# The macro's vss touches the core only here. Its met5 crosses the bank return with no
-# other via, so no other current flows in the replica's return.
-lassign $core(vss) x a_y
-set a_lo [expr {$a_y - 4.2}]
-set a_hi [expr {$a_y + 4.2}]
-pin vss metal4 0 $a_lo 4.0 $a_hi
-stack 0.2 $a_lo 4.0 $a_hi metal4 metal5
-rect metal5 0 $a_lo [lindex $vss_trunk 1] $a_hi
+# Pin the replica's return at the left edge as vss_in, the ground end of Ls
+lassign $core(vss_in) x a_y
+pin vss_in metal4 0 [expr {$a_y - 4.2}] 4.0 [expr {$a_y + 4.2}]
 
-# Run the vss trunk from the bottom edge to the capacitors' bars
+# Tie the core's substrate ring to the vss trunk at its lower right corner
+lassign $core(vss) ring_x ring_y
+set ring_tie [list $core_y [expr {$core_y + 2.0}]]
+rect metal1 [expr {$ring_x - 0.4}] [lindex $ring_tie 0] [lindex $vss_trunk 1] [lindex $ring_tie 1]
+stack [lindex $vss_trunk 0] [lindex $ring_tie 0] [lindex $vss_trunk 1] [lindex $ring_tie 1] metal1 metal5
+
+# Run the vss trunk from the bottom edge to the damping bar at the top edge
 lassign $vss_trunk v1 v2
-set cap_vss_y [expr {$cdec_top + 0.5}]
 rect metal5 $v1 0 $v2 $top_edge
 pin vss metal5 $v1 0 $v2 2.0
-stack $v1 $cap_vss_y $v2 $top_edge metal4 metal5
 rect metal5 $v1 [expr {$cbyp_top + 0.5}] [expr {$cbyp_x + $cbyp_w}] [expr {$cbyp_top + 2.5}]
 stack [expr {$cbyp_x + 1.0}] [expr {$cbyp_top + 0.5}] [expr {$cbyp_x + $cbyp_w - 1.0}] [expr {$cbyp_top + 2.5}] metal4 metal5
 
@@ -297,6 +327,13 @@ stack [expr {$w1 - 0.8}] [expr {$sf_vdd_y - 1.1}] [expr {$w2 + 0.8}] [expr {$sf_
 lassign $bias(vdd) x y
 rect metal3 $w1 [expr {$y - 0.3}] [expr {$x + 0.4}] [expr {$y + 0.3}]
 stack $w1 [expr {$y - 0.3}] $w2 [expr {$y + 1.7}] metal3 metal5
+
+# Carry vdd from the trunk's top to the right edge and up to its decoupling bar
+set riser [list [expr {$right_edge - 6.0}] [expr {$right_edge - 2.0}]]
+rect metal5 $w1 [expr {$sf_vdd_y - 1.1}] [lindex $riser 1] [expr {$sf_vdd_y + 3.1}]
+rect metal5 [lindex $riser 0] [expr {$sf_vdd_y - 1.1}] [lindex $riser 1] [expr {$dec_y - 0.5}]
+stack [lindex $riser 0] [expr {$dec_y - 2.5}] [lindex $riser 1] [expr {$dec_y - 0.5}] metal4 metal5
+rect metal4 [expr {$cvdd_x + $dec_w - 1.0}] [expr {$dec_y - 2.5}] [lindex $riser 1] [expr {$dec_y - 0.5}]
 
 # Draw the bias wiring, met3 hops from the block edges to met2 lanes in the channel
 puts "lna_macro: drawing the bias wiring"
