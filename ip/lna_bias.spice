@@ -135,6 +135,14 @@ xsw_b3_7 pmir trim3 dac_b3_7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xdac_b3_8 dac_b3_8 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ unit, 16 um2 for matching
 xsw_b3_8 pmir trim3 dac_b3_8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, mV drop at 2.5 uA
 
+* Protect the code lines from antenna charge
+* In the macro each code line reaches its switch gates on a long met3 bus, and a diode
+* beside the last switch takes the charge while the bus is etched (kit ratio 400).
+xant_trim0 vss trim0 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 $ ratio 1561 without, one gate
+xant_trim1 vss trim1 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 $ ratio 1013 without, two gates
+xant_trim2 vss trim2 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 $ ratio 560 without, four gates
+xant_trim3 vss trim3 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 $ ratio 296 without, kept like the others
+
 * Bias the pfet cascodes
 * pcas_top sits IxRx (about 0.33 V) below vdd and the replica copies the cascode Vsg,
 * so every mirror device runs at a Vsd of IxRx.

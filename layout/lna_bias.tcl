@@ -316,6 +316,18 @@ foreach group $order {
     set slot_x [expr {$slot_x + 2.5}]
 }
 
+# Antenna diode beside the last switch of each code line
+# A code line's met3 bus, with the macro's hop from the channel, is hundreds of times the area
+# of the few switch gates it drives. The diode sits in the free column right of the switch,
+# where only met1 code lines cross, and the bus is drawn on to its stack.
+foreach net {trim0 trim1 trim2 trim3} {
+    set x [expr {$bus_end($net) + 1.05}]
+    set y [dict get $bus_y $net]
+    place [device diode_pw2nd_05v5 w 0.45 l 0.45] $x $y
+    stack $x $y m1 m3
+    set bus_end($net) [expr {$x + 0.3}]
+}
+
 # Code buses, with pd_b and pmir handed up to the channel on m4
 set stub_x [expr {$slot_x + 0.5}]
 foreach {net y} $bus_y {
