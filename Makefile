@@ -8,7 +8,7 @@ LEAVES := lna_core lna_bias lna_sf
 BLOCKS := $(LEAVES) lna_macro
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout layout-png wiring current-density typical test unit model-check signoff two-tone datasheet datasheet-plots lx-sweep crossings mismatch-split noise-budget clean
+.PHONY: all layout layout-png wiring current-density antenna typical test unit model-check signoff two-tone datasheet datasheet-plots lx-sweep crossings mismatch-split noise-budget clean
 
 all: layout typical
 
@@ -57,6 +57,32 @@ current-density: $(BLOCKS:%=build/layout/%.gds)
 	      > build/currents/CORNER.log 2>&1 || { cat build/currents/CORNER.log; exit 255; }'
 	$(PYTHON) benches/current_density.py build/currents
 
+# Antenna check of every drawn cell and of the macro, beside a copy of the project with a planted fault
+# Magic runs once for each, side by side. The copy is patched, rebuilt and checked in a
+# temporary folder, and its report must show exactly the violation that the patch leaves.
+ANTENNA_FAULT := tests/faults/lna_bias_trim0_antenna_diode.patch
+ANTENNA_FAULT_SAYS := antenna: lna_bias has 1 violation
+antenna: $(BLOCKS:%=build/layout/%.gds)
+	@rm -rf build/antenna && mkdir -p build/antenna/fault
+	@echo "== planted fault $(ANTENNA_FAULT) in a copy"
+	@copy=$$(mktemp -d) && trap 'rm -rf "$$copy"' EXIT && \
+	  tar -cf - --exclude=./build --exclude=./.git . | tar -xf - -C "$$copy" && \
+	  patch -s -p1 -d "$$copy" < $(ANTENNA_FAULT) && \
+	  $(MAKE) -s -C "$$copy" build/layout/lna_bias.gds > build/antenna/fault/layout.log 2>&1 && \
+	  cp "$$copy/build/layout/lna_bias.gds" build/antenna/fault/lna_bias.gds || \
+	  { cat build/antenna/fault/layout.log; echo "antenna: the planted fault could not be built"; exit 1; }
+	@{ for block in $(BLOCKS); do echo $$block build/layout/$$block.gds build/antenna; done; \
+	   echo lna_bias build/antenna/fault/lna_bias.gds build/antenna/fault; } | \
+	  xargs -P 5 -L 1 sh -c 'echo "== antennacheck of $$0 from $$1"; mkdir -p $$2/$$0 && cd $$2/$$0 && \
+	    ANTENNA_CELL=$$0 ANTENNA_GDS=$(CURDIR)/$$1 magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/antenna.tcl \
+	      > ../$$0.log 2> ../$$0.err < /dev/null || { tail -n 5 ../$$0.log; echo "antenna: Magic failed on $$0"; exit 255; }'
+	$(PYTHON) benches/antenna.py build/antenna $(BLOCKS)
+	@echo "== planted fault must be reported"
+	@$(PYTHON) benches/antenna.py build/antenna/fault lna_bias; status=$$?; \
+	  test $$status -eq 1 && grep -qx "$(ANTENNA_FAULT_SAYS)" build/antenna/fault/report.txt || \
+	  { echo "antenna: the planted fault gave exit code $$status and not '$(ANTENNA_FAULT_SAYS)'"; exit 1; }
+	@echo "antenna: planted fault reported"
+
 # Typical corner, every bench, then the table of rows
 typical: layout wiring
 	@mkdir -p build
@@ -66,7 +92,7 @@ typical: layout wiring
 	  grep '^row' build/typical_$$bench.log; \
 	done
 
-test: unit model-check current-density signoff
+test: unit model-check current-density antenna signoff
 
 unit:
 	$(PYTHON) -m pytest -v tests
