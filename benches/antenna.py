@@ -32,6 +32,7 @@ WARNING_TOTAL = re.compile(r"^Total of \d+ warnings?\.$")
 # each diode cell. A diode has no gate, so the check loses nothing by it.
 WARNING_CELLS = ("sky130_fd_pr__diode_",)
 
+DEVICES = re.compile(r"^antenna: (\d+) device records extracted$")
 UNITS = re.compile(rf"^antenna: units ({NUMBER}) um$")
 FEEDBACK = re.compile(r"^antenna: feedback areas (\d+)$")
 
@@ -114,6 +115,9 @@ def read_log(text, cell, where):
         warned = EXTRACTION_WARNINGS.match(line)
         if warned and not warned[1].startswith(WARNING_CELLS):
             raise AntennaError(f"{where}: extraction warned in {warned[1]}")
+    devices = [int(found[1]) for found in map(DEVICES.match, lines[:start]) if found]
+    if len(devices) != 1 or devices[0] == 0:
+        raise AntennaError(f"{where} does not show the devices of {cell} extracted")
     for number in range(start + 1, finish):
         if not PROGRESS.match(raw[number]):
             raise AntennaError(f"{where} line {number + 1} cannot be read: {lines[number]!r}")

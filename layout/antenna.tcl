@@ -3,6 +3,9 @@
 if {[catch {
 
 drc off
+if {[tech name] ne "sky130A"} {
+    error "Magic runs with technology [tech name], not sky130A"
+}
 set cell $env(ANTENNA_CELL)
 set gds $env(ANTENNA_GDS)
 if {![file exists $gds]} {
@@ -31,6 +34,23 @@ extract no all
 extract all
 puts "antenna: extraction left [feedback count] feedback areas"
 feedback clear
+
+# Count the device records of the whole hierarchy
+# A GDS read under the wrong technology gives no devices, and so no gates to fail.
+set devices 0
+foreach name [glob -nocomplain *.ext] {
+    set file [open $name]
+    foreach line [split [read $file] "\n"] {
+        if {[string match "device *" $line]} {
+            incr devices
+        }
+    }
+    close $file
+}
+puts "antenna: $devices device records extracted"
+if {$devices == 0} {
+    error "no devices were extracted from $cell"
+}
 
 # Check every gate net
 # Magic writes one debug record for each violation to the error stream, after the

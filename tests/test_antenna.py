@@ -25,6 +25,7 @@ Extracting sky130_fd_pr__diode_pw2nd_05v5_2FCTZH into sky130_fd_pr__diode_pw2nd_
 sky130_fd_pr__diode_pw2nd_05v5_2FCTZH: 1 warning
 Extracting lna_bias into lna_bias.ext:
 antenna: extraction left 1 feedback areas
+antenna: 26 device records extracted
 antenna: checking lna_bias
 Reading extract file.
 Building flattened netlist.
@@ -168,6 +169,10 @@ def test_missing_cell_is_not_skipped(tmp_path):
     (LOG_HEAD.replace("units 0.00499", "units -0.00499") + "antenna: feedback areas 0\nantenna: lna_bias checked\n",
      "units of -0.00499"),
     (LOG_HEAD + "antenna: failed: no such cell\n", "no such cell"),
+    (LOG_HEAD.replace("26 device records", "0 device records") + "antenna: feedback areas 0\nantenna: lna_bias checked\n",
+     "does not show the devices"),
+    (LOG_HEAD.replace("antenna: 26 device records extracted\n", "") + "antenna: feedback areas 0\nantenna: lna_bias checked\n",
+     "does not show the devices"),
 ])
 def test_garbled_log_fails(text, message):
     with pytest.raises(AntennaError, match=message):
