@@ -19,8 +19,8 @@ xwiring rfin rfout iref trim0 trim1 trim2 trim3 pd vdd_core vdd vss gate_in g1 s
 * Estimated gate resistance of M1
 * The kit's nfet model has no gate resistance and the extraction adds none, so it is placed
 * here. Each 10 um finger is 3.2 kohm of poly contacted at both ends, R/12 for 64 fingers is
-* 4.2 ohm. The 128 poly contacts at 152 ohm add 1.19 ohm, and the met4 g1 straps with their
-* via stacks 0.34 ohm (average drop to 16 taps).
+* 4.2 ohm. The 128 poly contacts at 152 ohm add 1.19 ohm, and the met5 g1 straps with the via
+* stack at each gate bar 0.33 ohm (average drop to 16 taps, 29 mohm per square and 1.9 ohm a stack).
 rg_m1 g1_coil g1 5.7 $ estimate, fingers, contacts and straps
 
 .ends lna

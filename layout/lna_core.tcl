@@ -184,30 +184,40 @@ foreach row {1 2} {
     }
 }
 
-# Join row 1's gates, g1 on the inner met2 bus and vg1 on the outer one
+# Join row 1's gates, g1 up a via stack at each M1 group and vg1 on the outer met2 bus
+# g1 has no met2 bus. Each M1 group rises on its own to the met5 straps, so g1's metal stays
+# off the vg1 bus and the source and drain bars.
 lassign [span 1 M1] m1_lo m1_hi
 lassign [span 1 M1B] m1b_lo m1b_hi
-foreach sign {1 -1} {
+set stack_half 1.39
+set strap(lower) [list [expr {$row_y(1) - 1.20}] [expr {$row_y(1) + 0.40}]]
+set strap(upper) [list [expr {$row_y(1) + 10.45}] [expr {$row_y(1) + 12.45}]]
+set landing(lower) [list [expr {$row_y(1) - 1.06}] [expr {$row_y(1) + 0.12}]]
+set landing(upper) [list [expr {$row_y(1) + 10.60}] [expr {$row_y(1) + 11.78}]]
+foreach sign {1 -1} side {upper lower} {
     set edge [expr {$sign > 0 ? $row_y(1) + 10.0 : $row_y(1)}]
     lassign [band $edge $sign 0.14 0.60] g1_lo g1_hi
     lassign [band $edge $sign 1.00 1.40] vg1_lo vg1_hi
     lassign [band $edge $sign 0.19 0.45] g1_via1 g1_via2
     lassign [band $edge $sign 1.07 1.33] vg1_via1 vg1_via2
     lassign [band $edge $sign 0.14 1.40] stub_lo stub_hi
-    lassign [band $edge $sign 0.16 1.86] pad_lo pad_hi
-    lassign [band $edge $sign 0.20 0.52] cut_lo cut_hi
-    lassign [band $edge $sign 0.26 1.70] up_lo up_hi
-    rect metal2 [lindex $left_join 0] $g1_lo $m1_hi $g1_hi
+    lassign [band $edge $sign 0.28 0.60] cut_lo cut_hi
+    lassign $landing($side) land_lo land_hi
     rect metal2 $m1b_lo $vg1_lo [lindex $right_join 1] $vg1_hi
     foreach group $groups(1) {
         lassign $group kind nf xc
         set x1 [first_finger $nf $xc]
         set x2 [last_finger $nf $xc]
         if {$kind eq "M1"} {
-            rect via1 $x1 $g1_via1 $x2 $g1_via2
-            rect metal3 [expr {$x1 - 0.165}] $pad_lo [expr {$x2 + 0.165}] $pad_hi
-            rect via2 $x1 $cut_lo $x2 $cut_hi
-            rect via3 $x1 $up_lo $x2 $up_hi
+            set left [expr {$xc - $stack_half}]
+            set right [expr {$xc + $stack_half}]
+            rect metal2 $left $g1_lo $right $g1_hi
+            rect metal3 $left [expr {$cut_lo - 0.03}] $right [expr {$cut_hi + 0.03}]
+            rect metal4 $left [expr {min($land_lo, $cut_lo) - 0.01}] $right [expr {max($land_hi, $cut_hi) + 0.01}]
+            rect via1 [expr {$left + 0.09}] $g1_via1 [expr {$right - 0.09}] $g1_via2
+            rect via2 [expr {$left + 0.09}] $cut_lo [expr {$right - 0.09}] $cut_hi
+            rect via3 [expr {$left + 0.09}] $cut_lo [expr {$right - 0.09}] $cut_hi
+            rect via4 $left $land_lo $right $land_hi
         } elseif {$kind eq "M1B"} {
             rect metal1 [expr {$x1 - 0.165}] $stub_lo [expr {$x2 + 0.165}] $stub_hi
             rect via1 $x1 $vg1_via1 $x2 $vg1_via2
@@ -215,16 +225,20 @@ foreach sign {1 -1} {
     }
 }
 
-# Strap g1 on met4 over both gate ends, joined at the left edge
-# The lower strap keeps 0.4 um from the bank's wide met4 return (met4.5b). The upper strap
-# starts above d1's bar to keep the added gate-drain capacitance small.
-set strap(lower) [list [expr {$row_y(1) - 1.80}] [expr {$row_y(1) + 0.50}]]
-set strap(upper) [list [expr {$row_y(1) + 10.14}] [expr {$row_y(1) + 12.50}]]
+# Strap g1 on met5 over both gate ends, joined at the left edge
+# The lower strap stays 1.6 um above the macro's met5 vss strap over the bank (met5.2).
+set strap_end [expr {$m1_hi - 0.5}]
 foreach side {lower upper} {
     lassign $strap($side) lo hi
-    rect metal4 0 $lo [expr {$m1_hi + 0.3}] $hi
+    rect metal5 0 $lo $strap_end $hi
 }
-rect metal4 0 [lindex $strap(lower) 0] 2.3 [lindex $strap(upper) 1]
+set joiner {0 2.3}
+rect metal5 [lindex $joiner 0] [lindex $strap(lower) 0] [lindex $joiner 1] [lindex $strap(upper) 1]
+
+# Land the g1 port on met4 under the joiner's top
+set pin [list [expr {[lindex $strap(upper) 0] - 0.12}] [expr {[lindex $strap(upper) 1] + 0.12}]]
+rect metal4 0 [lindex $pin 0] 2.3 [lindex $pin 1]
+rect via4 0.12 [expr {[lindex $strap(upper) 0] + 0.12}] 1.9 [expr {[lindex $strap(upper) 1] - 0.12}]
 
 # Take vg1's sense wire from M1B's lower gate bus down to the bottom edge
 # This bus carries only gate current. The replica's 1.5 mA enters at the M2B drain bar.
@@ -280,9 +294,8 @@ foreach row {1 2} {
     }
 }
 
-# Join the met2 buses of g1 and of vg2 at the left
+# Join row 2's vg2 bars at the left
 lassign $left_join j1 j2
-rect metal2 $j1 [expr {$row_y(1) - 0.60}] $j2 [expr {$row_y(1) + 10.60}]
 rect metal2 $j1 [expr {$row_y(2) - 0.50}] $j2 [expr {$row_y(2) + 10.50}]
 
 # Join vg1 (met2) and rep_d (met3) at the right
@@ -383,7 +396,8 @@ foreach {row net} {1 s1 1 d1 2 s2 2 d2} {
     lassign [dict get $bars($row) $net] lo hi
     port_label $net metal3 0.5 [expr {$row_y($row) + ($lo + $hi) / 2.0}]
 }
-port_label g1 metal4 0.5 [expr {([lindex $strap(upper) 0] + [lindex $strap(upper) 1]) / 2.0}]
+# Keep g1's label off the port's via4, where the macro would read it back as met5
+port_label g1 metal4 2.05 [expr {([lindex $strap(upper) 0] + [lindex $strap(upper) 1]) / 2.0}]
 port_label vss metal4 0.5 [expr {([lindex $plate 0] + [lindex $plate 1]) / 2.0}]
 lassign [dict get $bars(2) vg1] lo hi
 port_label vg1 metal3 [expr {$ring_right - 0.5}] [expr {$row_y(2) + ($lo + $hi) / 2.0}]

@@ -108,7 +108,8 @@ over the rest. The coil pins are the only pins with DIRECTION INOUT and USE ANAL
 sign-off's lef check of signoff/lna_macro.toml compares the abstract with the layout. Every cell passes the kit's KLayout DRC deck and Magic's full rules with zero errors
 and matches its schematic in LVS. In lna_core the replica M1B is spread through M1 in groups of 8 to
 3 about the row's centre and M2B through M2 in groups of 4 to 3, with dummies at both ends of each
-row, and every gate finger is contacted at both ends. g1 runs on met4 straps over both gate ends. In
+row, and every gate finger is contacted at both ends. Each M1 group takes g1 up its own via stack to
+met5 straps over both gate ends. In
 lna_bias the 25 reference devices and the 40 DAC units form one interleaved nfet array with dummies,
 and each output of the pfet mirror is spread across its array. lna_sf places M3 (32 fingers of 5 um)
 beside the sink M4 (50 fingers of 2 um, the width of the vsf diode's finger).
@@ -120,9 +121,15 @@ sees the replica's 1.5 mA or the follower's return. The bias nets are kept apart
 grounded met3 and met4 shields.
 
 The kit's nfet model has no gate resistance and the extraction adds none, so the cell lna carries
-M1's as an estimate: 5.7 ohm for the fingers, their poly contacts and the met4 straps. M3's estimate
-(7 ohm) cannot sit inside the extracted macro. A schematic run with and without it moves S21 by
-0.01 dB and NF by 0.02 dB (doc/notes/follower_gate_resistance.rst).
+M1's as an estimate: 5.7 ohm for the fingers, their poly contacts and the met5 straps with their via
+stacks (`python3 benches/strap_resistance.py`). g1's wiring capacitance in the flat extraction of
+lna_macro is 82.9 fF against a budget of 50 fF, of which 40 fF lies inside M1's groups (`make
+layout`, `signoff extract signoff/lna_macro.toml lna_macro`, then `python3
+benches/net_capacitance.py build/extracted/lna_macro.spice g1 --cell lna_macro`, on the commit that
+drew the met5 straps). The met4 straps before them held 114.8 fF at the same 5.7 ohm, and
+doc/notes/core_layout_g1_wiring_budget.rst gives both by neighbour net and why 50 fF is out of reach
+at this resistance. M3's estimate (7 ohm) cannot sit inside the extracted macro. A schematic run with
+and without it moves S21 by 0.01 dB and NF by 0.02 dB (doc/notes/follower_gate_resistance.rst).
 
 ## Current density
 
@@ -187,7 +194,7 @@ CI runs .ci/run, which installs the Python packages and calls `make test`. All f
 end with SIGNOFF PASS, and so do their release runs. Two planted circuit faults in signoff/lna.toml
 are caught there (a half-width vsf mirror device in the bias schematic by model_s21, Rd wired to vss
 in the macro's schematic and layout by the supply current). Two layout faults are caught as well:
-M1B's gate via on g1 by LVS of lna_core, and a single cut on the vg1 stub of lna_bias by the
+M1B's gates on g1's via stacks by LVS of lna_core, and a single cut on the vg1 stub of lna_bias by the
 current-density check. signoff/pending lists the open items, each with its reason.
 
 In a fresh clone of commit 6f18d79 on this 8-core machine, with a copy of the lock beside it and
