@@ -114,7 +114,9 @@ model-check:
 signoff: layout wiring
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
+	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
+	  echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
 # Datasheet plots and table from the last sign-off runs and the bias sweeps, outside CI

@@ -4,12 +4,12 @@
 .include ../ip/lna.spice
 .include lna_bench.inc
 
-Vpd pd 0 0
+Vpd pd vss 0
 
 * Antenna and mixer input, no signal
-Rsource rfin 0 50
-Rmixer rfout 0 50
-Cmixer rfout 0 0.3p
+Rsource rfin rfgnd 50
+Rmixer rfout mixgnd 50
+Cmixer rfout mixgnd 0.3p
 
 * Pass the reference current to the control language
 .csparam branch_iref={50u*iref_scale}

@@ -7,13 +7,13 @@
 * Tone at -40 dBm available, x^2 / (8 * 50 ohm)
 .param tone_amplitude=6.32m
 
-Vpd pd 0 0
+Vpd pd vss 0
 
 * Antenna and mixer input
-Vsource source 0 dc 0 sin(0 {tone_amplitude} 2.44e9)
+Vsource source rfgnd dc 0 sin(0 {tone_amplitude} 2.44e9)
 Rsource source rfin 50
-Rmixer rfout 0 50
-Cmixer rfout 0 0.3p
+Rmixer rfout mixgnd 50
+Cmixer rfout mixgnd 0.3p
 
 .include trim_search.inc
 

@@ -28,7 +28,7 @@ TOP = ROOT / "ip" / "lna.spice"
 
 RING_IN_S = 8e-9
 JOBS = 2
-LOADS = ["Rmixer rfout 0 50", "Cmixer rfout 0 0.3p"]
+LOADS = ["Rmixer rfout mixgnd 50", "Cmixer rfout mixgnd 0.3p"]
 SINK_FINGERS = 50
 
 # The band sweep has 10 MHz steps, so 2.0, 2.44 and 3.0 GHz are its points 0, 44 and 100
@@ -57,18 +57,18 @@ def deck_text(title, run, cells, lines, control, code=None, pd_low=True):
     params = f".param vdd={run.vdd!r} iref_scale={run.iref_scale!r}"
     if code is not None:
         params += f" code={code}"
-    pd = ["Vpd pd 0 0"] if pd_low else []
+    pd = ["Vpd pd vss 0"] if pd_low else []
     return "\n".join([title, *(f'.include "{path}"' for path in includes), *pd, *lines,
                       *control, params, ".end"]) + "\n"
 
 
 def trim_deck(run, cells):
     return deck_text("* LNA linearity, trim search on the schematic", run, cells,
-                     ["Rsource rfin 0 50", *LOADS], [f'.include "{SEARCH}"'])
+                     ["Rsource rfin rfgnd 50", *LOADS], [f'.include "{SEARCH}"'])
 
 
-PORTS = ["Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
-         "Cmixer rfout 0 0.3p"]
+PORTS = ["Vport1 rfin rfgnd dc 0 ac 1 portnum 1 z0 50", "Vport2 rfout mixgnd dc 0 ac 0 portnum 2 z0 50",
+         "Cmixer rfout mixgnd 0.3p"]
 
 
 def band_lines(suffix):
@@ -125,7 +125,7 @@ def level_deck(run, cells, code, level_dbm):
     amplitude = fit.amplitude_from_dbm(level_dbm)
     step = 1.0 / (fit.TONE_HZ * fit.POINTS_PER_PERIOD)
     stop = RING_IN_S + (fit.PERIODS * fit.POINTS_PER_PERIOD + 2) * step
-    lines = [f"Vsource source 0 dc 0 sin(0 {amplitude!r} {fit.TONE_HZ!r})", "Rsource source rfin 50", *LOADS]
+    lines = [f"Vsource source rfgnd dc 0 sin(0 {amplitude!r} {fit.TONE_HZ!r})", "Rsource source rfin 50", *LOADS]
     control = [".control", "op",
                "let meas_vdd = v(vdd)", "let meas_temp = v(meas_temp)", "print meas_vdd meas_temp",
                "save v(rfout) v(source)",

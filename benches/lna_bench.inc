@@ -1,26 +1,4 @@
-* LNA bench common
+* LNA bench common, ideal supplies and ground
 
-* Defaults for hand runs; the corner and row values are appended later and win
-.param vdd=1.8 iref_scale=1 code=0
-
-* Code bits, trim3 is the MSB
-.param trim_b0={code-2*floor(code/2)}
-.param trim_b1={floor(code/2)-2*floor(code/4)}
-.param trim_b2={floor(code/4)-2*floor(code/8)}
-.param trim_b3={floor(code/8)}
-
-* Supplies and reference
-Vvdd vdd 0 {vdd}
-Vcore vdd_core 0 {vdd}
-Iref 0 iref {50u*iref_scale}
-
-* Trim code, static CMOS levels
-Vtrim0 trim0 0 {vdd*trim_b0}
-Vtrim1 trim1 0 {vdd*trim_b1}
-Vtrim2 trim2 0 {vdd*trim_b2}
-Vtrim3 trim3 0 {vdd*trim_b3}
-
-* Temperature of the running analysis, for the logs
-Btemp meas_temp 0 V=temper
-
-Xlna rfin rfout iref trim0 trim1 trim2 trim3 pd vdd_core vdd 0 lna
+.include lna_pins.inc
+.include board_ideal.inc

@@ -4,15 +4,15 @@
 .include ../ip/lna.spice
 .include lna_bench.inc
 
-Vpd pd 0 0
+Vpd pd vss 0
 
 * Noiseless source and mixer load
 * The noise figure takes the source at 290 K itself, because a resistor's temp=16.85 gives
 * 317 K in ngspice 45's .noise.
-Vsource source 0 dc 0 ac 1
+Vsource source rfgnd dc 0 ac 1
 Rsource source rfin 50 noisy=0
-Rmixer rfout 0 50 noisy=0
-Cmixer rfout 0 0.3p
+Rmixer rfout mixgnd 50 noisy=0
+Cmixer rfout mixgnd 0.3p
 
 .include trim_search.inc
 
@@ -25,7 +25,7 @@ let meas_temp = v(meas_temp)
 print meas_vdd meas_temp
 
 * Refer the output noise to the source
-noise v(rfout) Vsource lin 17 2.40e9 2.48e9
+noise v(rfout, mixgnd) Vsource lin 17 2.40e9 2.48e9
 
 .endc
 

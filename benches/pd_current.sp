@@ -6,12 +6,12 @@
 
 * pd is held low for the trim search, then raised
 .param pd_level=0
-Vpd pd 0 {vdd*pd_level}
+Vpd pd vss {vdd*pd_level}
 
 * Antenna and mixer input, no signal
-Rsource rfin 0 50
-Rmixer rfout 0 50
-Cmixer rfout 0 0.3p
+Rsource rfin rfgnd 50
+Rmixer rfout mixgnd 50
+Cmixer rfout mixgnd 0.3p
 
 .include trim_search.inc
 

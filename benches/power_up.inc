@@ -4,13 +4,13 @@
 .param pd_start=0
 
 * pd driver, a 1 ns edge behind a 1 kohm output
-Vpd_drive pd_drive 0 pwl(0 {vdd*pd_start} 100n {vdd*pd_start} 101n 0)
+Vpd_drive pd_drive vss pwl(0 {vdd*pd_start} 100n {vdd*pd_start} 101n 0)
 Rpd_drive pd_drive pd 1k
 
 * Antenna and mixer input, no signal
-Rsource rfin 0 50
-Rmixer rfout 0 50
-Cmixer rfout 0 0.3p
+Rsource rfin rfgnd 50
+Rmixer rfout mixgnd 50
+Cmixer rfout mixgnd 0.3p
 
 .include trim_search.inc
 

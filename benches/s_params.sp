@@ -4,12 +4,12 @@
 .include ../ip/lna.spice
 .include lna_bench.inc
 
-Vpd pd 0 0
+Vpd pd vss 0
 
 * Port 1 at the antenna, port 2 at the mixer input (50 ohm || 0.3 pF)
-Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-Cmixer rfout 0 0.3p
+Vport1 rfin rfgnd dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout mixgnd dc 0 ac 0 portnum 2 z0 50
+Cmixer rfout mixgnd 0.3p
 
 .include trim_search.inc
 

@@ -40,7 +40,10 @@ module lna #(
   input logic pd,
   input real vdd_core,
   input real vdd,
-  input real vss
+  input real vss,
+
+  // Input stage's ground, taken to be at vss
+  input real vss_in
 );
 
   timeunit 1s;

@@ -72,7 +72,7 @@ module lna_tb;
         .GAIN_EXPONENT(GAIN_EXPONENT), .A3(A3), .CLIP_V(CLIP_V), .BAND_HZ(BAND_HZ),
         .BAND_Q(BAND_Q), .ENABLE_DELAY(ENABLE_DELAY), .ENABLE_TAU(ENABLE_TAU), .STEP(STEP))
     dut (.rfin(rfin), .rfout(rfout), .iref(iref), .trim0(trim[0]), .trim1(trim[1]),
-         .trim2(trim[2]), .trim3(trim[3]), .pd(pd), .vdd_core(vdd_core), .vdd(vdd), .vss(vss));
+         .trim2(trim[2]), .trim3(trim[3]), .pd(pd), .vdd_core(vdd_core), .vdd(vdd), .vss(vss), .vss_in(vss));
 
   function automatic real magnitude(real value);
     return value < 0.0 ? -value : value;

@@ -28,7 +28,7 @@ TRIM_TEMP = 27.0
 # Untrimmed k is the code-0 current over 0.80 of the target, per unit of reference
 CODE0_RATIO = 0.80
 SETTINGS = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
-PORTS = ["Vpd pd 0 0", "Rsource rfin 0 50", "Rload rfout 0 50"]
+PORTS = ["Vpd pd vss 0", "Rsource rfin rfgnd 50", "Rload rfout mixgnd 50"]
 
 # Lines of ngspice output that void a run
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"

@@ -5,13 +5,13 @@
 .include ../../ip/lna.spice
 .include ../../benches/lna_bench.inc
 
-Vpd pd 0 0
+Vpd pd vss 0
 
 * Source at 290 K and a noiseless mixer load
-Vsource source 0 dc 0 ac 1
+Vsource source rfgnd dc 0 ac 1
 Rsource source rfin 50 temp=16.85
-Rmixer rfout 0 50 noisy=0
-Cmixer rfout 0 0.3p
+Rmixer rfout mixgnd 50 noisy=0
+Cmixer rfout mixgnd 0.3p
 
 .include ../../benches/trim_search.inc
 
@@ -30,7 +30,7 @@ foreach lx_nh 0 1 2 2.5 3 4 5 6 7 8 9 10 11 12 13 14 15
   set s21_value = $&s21_sweep
   set s11_value = $&s11_sweep
 
-  noise v(rfout) Vsource lin 9 2.40e9 2.48e9
+  noise v(rfout, mixgnd) Vsource lin 9 2.40e9 2.48e9
   setplot noise1
   let nf_band = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
   let nf_sweep = vecmax(nf_band)

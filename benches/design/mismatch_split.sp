@@ -7,9 +7,9 @@
 .include ../../../benches/lna_bench.inc
 .include corner.spice
 
-Vpd pd 0 0
-Rsource rfin 0 50
-Rload rfout 0 50
+Vpd pd vss 0
+Rsource rfin rfgnd 50
+Rload rfout mixgnd 50
 
 .control
 set num_threads=1

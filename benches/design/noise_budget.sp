@@ -4,13 +4,13 @@
 .include ../../ip/lna.spice
 .include ../lna_bench.inc
 
-Vpd pd 0 0
+Vpd pd vss 0
 
 * Noiseless source and mixer load, as in the noise bench
-Vsource source 0 dc 0 ac 1
+Vsource source rfgnd dc 0 ac 1
 Rsource source rfin 50 noisy=0
-Rmixer rfout 0 50 noisy=0
-Cmixer rfout 0 0.3p
+Rmixer rfout mixgnd 50 noisy=0
+Cmixer rfout mixgnd 0.3p
 
 .include ../trim_search.inc
 
@@ -23,7 +23,7 @@ let meas_temp = v(meas_temp)
 print meas_vdd meas_temp
 
 * Run the noise bench's own analysis first, so that its spectrum is noise1
-noise v(rfout) Vsource lin 17 2.40e9 2.48e9
+noise v(rfout, mixgnd) Vsource lin 17 2.40e9 2.48e9
 
 .endc
 
@@ -57,13 +57,13 @@ set budget_worst_high = "$&budget_worst_high"
 set numdgt = 10
 
 * Take the totals of every element at the band centre, then the window's own spectrum
-noise v(rfout) Vsource lin 2 $budget_low $budget_high 1
+noise v(rfout, mixgnd) Vsource lin 2 $budget_low $budget_high 1
 print all > budget_centre.txt
 setplot previous
 wrdata budget_centre_window.txt inoise_spectrum
 
 * Take both again where F is worst
-noise v(rfout) Vsource lin 2 $budget_worst_low $budget_worst_high 1
+noise v(rfout, mixgnd) Vsource lin 2 $budget_worst_low $budget_worst_high 1
 print all > budget_worst.txt
 setplot previous
 wrdata budget_worst_window.txt inoise_spectrum
