@@ -67,7 +67,7 @@ PATHS = [
     Path("lna_core", "vg1", "replica_ma", Label("vg1"), Fingers(gate="vg2")),
     Path("lna_core", REP_D, "replica_ma", Fingers(gate="vg2"), Fingers(gate="vg1")),
     Path("lna_core", REP_S, "replica_ma", Fingers(gate="vg1"), Heads()),
-    Path("lna_core", "vss", "replica_ma", Heads(), Label("vss")),
+    Path("lna_core", "vss_in", "replica_ma", Heads(), Label("vss_in")),
 
     # Bias supply, the vg1 branch and the bias ground
     Path("lna_bias", "vdd", "bias_supply_ma", Label("vdd"), Fingers("pfet")),
@@ -84,18 +84,19 @@ PATHS = [
 # Sensed references, each on the flow of its path
 SENSES = [
     Sense("vg1, the core's port to M1B's gates", "lna_core", "vg1", Label("vg1"), Gates()),
-    Sense("replica ground, the source bank to the core's vss port", "lna_core", "vss", Heads(), Label("vss")),
+    Sense("replica ground, the source bank to the core's vss_in port", "lna_core", "vss_in", Heads(), Label("vss_in")),
 ]
 
 # Macro wiring between the blocks and to its pins, on a coarser grid for its size
-# Both vss pins are held at ground. The vdd_core wire is charged with the whole core
+# The vss and vss_in pins are held at ground. The vdd_core wire is charged with the whole core
 # current through Rd, an upper bound, because Ld joins outside the macro.
 MACRO_PATHS = [
     Path("lna_macro", "vdd", "follower_ma", Fingers(gate="d2"), Label("vdd"),
          feeds=((Fingers("pfet"), "bias_supply_ma"),), pitch=0.1),
     Path("lna_macro", "vdd_core", "core_ma", Heads(), Label("vdd_core"), pitch=0.1),
     Path("lna_macro", "vss", "sink_ma", Fingers(gate="vsf"), Label("vss"),
-         feeds=((Heads(), "replica_ma"), (Fingers("nfet", gate="iref"), "bias_vss_ma")), pitch=0.1),
+         feeds=((Fingers("nfet", gate="iref"), "bias_vss_ma"),), pitch=0.1),
+    Path("lna_macro", "vss_in", "replica_ma", Heads(), Label("vss_in"), pitch=0.1),
     Path("lna_macro", "vg1", "vg1_ma", Fingers("pfet"), Fingers(gate="vg2"), pitch=0.1),
     Path("lna_macro", "s1", "core_ma", Fingers(gate="g1"), Label("s1"), pitch=0.1),
     Path("lna_macro", "d1", "core_ma", Label("d1"), Fingers(gate="g1"), pitch=0.1),
@@ -105,7 +106,7 @@ MACRO_PATHS = [
 
 MACRO_SENSES = [
     Sense("vg1, Rg's tap to M1B's gates", "lna_macro", "vg1", Heads(), Gates()),
-    Sense("replica ground, the source bank to Ls's ground end", "lna_macro", "vss", Heads(), Label("vss", near="s1")),
+    Sense("replica ground, the source bank to Ls's ground end", "lna_macro", "vss_in", Heads(), Label("vss_in")),
 ]
 
 

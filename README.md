@@ -7,16 +7,16 @@ source follower that drives the 50 ohm mixer input. A pd pin powers it down. The
 hand-written SPICE subcircuits in ip/, the layouts are Magic Tcl scripts in layout/, and the benches
 are plain ngspice decks in benches/.
 
-The macro you place is lna_macro, 406.8 um by 187.2 um. It holds the three drawn blocks, the MIM
-capacitors, Rg, Rd and the wiring between them. The four coils are not drawn. They connect between
+The macro you place is lna_macro, 406.8 um by 346.4 um. It holds the three drawn blocks, the MIM
+capacitors, Rg, Rd, the damped decoupling of both supplies and the wiring between them. The four coils are not drawn. They connect between
 the macro's coil pins, and the cell lna (ip/lna.spice) shows how: Lg from gate_in to g1, Ls from s1
-to vss, Lx from d1 to s2 and Ld from vdd_core to d2. Each is a lumped model with a Q of 10.
+to vss_in, Lx from d1 to s2 and Ld from vdd_core to d2. Each is a lumped model with a Q of 10.
 
 ```
                 Cin
  rfin ──────────┤├──┬──o gate_in ─Lg─ g1 o── M1 ──o d1 ─Lx─ s2 o── M2 ──o d2 ─Ld─ vdd_core
                     │                        │                         │
-                    Rg                       o s1 ─Ls─ vss             ├── Rd ── vdd_core
+                    Rg                       o s1 ─Ls─ vss_in          ├── Rd ── vdd_core
                     │                                                  │
                    vg1                                                 └── lna_sf ──┤├── rfout
                                                                         (M3, M4)    Cout
@@ -24,7 +24,9 @@ to vss, Lx from d1 to s2 and Ld from vdd_core to d2. Each is a lumped model with
 ```
 
 Everything in the diagram but the four coils is drawn in lna_macro, and o marks a coil pin of the
-macro. vss and vdd_core are pins of the macro as well.
+macro. vdd_core, vdd, vss and vss_in are pins of the macro as well. vss_in is the input stage's own
+ground, the ground end of Ls and the return of the replica's source bank, and in a package it needs
+its own bondwire (see Package).
 
 ## Results
 
@@ -99,7 +101,7 @@ model leaves out.
 | lna_core | 2,562 um2 (65.3 um by 39.2 um) | 447 fF | layout/lna_core.tcl, doc/lna_core.png |
 | lna_bias | 32,849 um2 (309.8 um by 106.0 um) | 4,043 fF | layout/lna_bias.tcl, doc/lna_bias.png |
 | lna_sf | 780 um2 (50.2 um by 15.6 um) | 141 fF | layout/lna_sf.tcl, doc/lna_sf.png |
-| lna_macro | 76,144 um2 (406.8 um by 187.2 um) | 5,967 fF, the blocks' own included | layout/lna_macro.tcl, doc/lna_macro.png |
+| lna_macro | 140,906 um2 (406.8 um by 346.4 um) | see its release run | layout/lna_macro.tcl, doc/lna_macro.png |
 
 The areas and wiring capacitances are the figures of the release runs of the cells' own
 configurations. The Magic run that draws lna_macro also writes its LEF abstract,
@@ -112,12 +114,15 @@ row, and every gate finger is contacted at both ends. Each M1 group takes g1 up 
 met5 straps over both gate ends. In
 lna_bias the 25 reference devices and the 40 DAC units form one interleaved nfet array with dummies,
 and each output of the pfet mirror is spread across its array. lna_sf places M3 (32 fingers of 5 um)
-beside the sink M4 (50 fingers of 2 um, the width of the vsf diode's finger).
+beside the sink M4 (50 fingers of 2 um, the width of the vsf diode's finger). Every trim line of
+lna_bias ends in the kit's antenna diode beside its last switch.
 
 In lna_macro the MIM capacitors are arrays of equal units, because the kit's generator draws at most
 30 um by 30 um. Rg takes vg1 from M1B's gate bus on a wire that carries no current, and the
-replica's source bank returns to the ground pin of Ls on its own met4 plate, so neither reference
-sees the replica's 1.5 mA or the follower's return. The bias nets are kept apart from the RF nets by
+replica's source bank returns on its own met4 plate, which is the pin vss_in, so neither reference
+sees the replica's 1.5 mA or the follower's return. The core's substrate ring meets the vss trunk at
+its lower right corner. The decoupling fills a row above the capacitors: 42 MIM units on each supply
+with a row of 16 poly units to a met5 vss bar along the top edge. The bias nets are kept apart from the RF nets by
 grounded met3 and met4 shields.
 
 The kit's nfet model has no gate resistance and the extraction adds none, so the cell lna carries
@@ -131,6 +136,16 @@ doc/notes/core_layout_g1_wiring_budget.rst gives both by neighbour net and why 5
 at this resistance. M3's estimate (7 ohm) cannot sit inside the extracted macro. A schematic run with
 and without it moves S21 by 0.01 dB and NF by 0.02 dB (doc/notes/follower_gate_resistance.rst).
 
+## Antennas
+
+The sign-off runs no antenna rules, so `make antenna` runs Magic's antennacheck with the kit's
+technology on lna_core, lna_bias, lna_sf and lna_macro (layout/antenna.tcl), and
+benches/antenna.py reads the logs. It fails on any violation, and when Magic cannot run or a log is
+missing or cannot be read. Without protection the trim0 to trim2 lines broke the kit's ratio of 400
+on metal3 (1561, 1013 and 560 in the macro). Each code line now ends in a diode, and every cell and the
+macro read zero violations. The target also applies a patch that removes the trim0 diode to a copy and
+requires the check to report it.
+
 ## Current density
 
 DRC and LVS do not see current density, so `make current-density` checks every drawn path that
@@ -139,22 +154,46 @@ currents from an operating point after the trim at each corner (benches/branch_c
 the DC current flow of each net on a grid, feeds each finger strip its share and compares every metal
 piece and via array with its limit at the corner that draws the most. li1 and licon have no limit in
 the kit and are not checked. The check also prints the IR drop along the two sensed references: 0.000
-mV from Rg's tap to M1B's gates, and 0.384 mV on average (0.430 mV at most) along the replica's
-ground from its source bank to the ground end of Ls, at 1.5 mA (`make current-density` on commit
-43f41fc).
+mV from Rg's tap to M1B's gates, and 0.284 mV on average (0.330 mV at most) along the replica's
+ground from its source bank to vss_in, the ground end of Ls, at 1.5 mA (`make current-density` on
+the commit that follows vss_in in the check, 2026-12-23).
+
+## Package
+
+The benches of the specification drive the supply pins from ideal sources and tie vss, vss_in, the
+ports and the mixer load to one ground. The bench package (benches/package.sp with
+benches/package.inc) places the whole extracted macro in a package model at its pins instead:
+
+| Element | Value |
+|---|---|
+| vdd and vdd_core | each from the board through its own bondwire, 0.5, 1 and 3 nH |
+| vss and vss_in | each through its own 0.5 nH bondwire into the package ground |
+| package ground | to the board's ground through a shared 0.1 or 0.3 nH |
+| coupling | 0 or 0.3 between vss and vdd (bottom edge) and between vss_in and vdd_core (left edge) |
+| port 1 | on the board's ground (rfgnd) |
+| port 2, the mixer load, the noise output | on the macro's vss (mixgnd), because the mixer is on the same die |
+
+The decks name the two references rfgnd and mixgnd. benches/board_ideal.inc ties both to node 0 for
+the specification's benches, and benches/package.inc ties mixgnd to vss. Ls stays 1.4 nH, so the
+package's ground path adds to it, and S21 in the package is about 2.4 dB under the ideal figure.
+The bench trims once and steps the 12 package cases by alterparam in one ngspice session per corner.
+Its own rows are package_k and package_delta (every case), package_zsupply (the supply impedance at 1
+nH against sqrt(L/C) of the bondwire and the 53 pF on the pin) and package_s11, package_s21 and
+package_nf (1 nH and 0.3 nH, both couplings).
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | rfin | input | antenna side, 50 ohm, AC coupled inside |
-| rfout | output | to the mixer input (50 ohm and 0.3 pF), AC coupled inside |
+| rfout | output | to the mixer input (50 ohm and 0.3 pF), AC coupled inside, at the right edge |
 | iref | input | reference current, 50 uA into the pin |
 | trim0 to trim3 | input | trim code, trim3 the MSB, CMOS levels |
 | pd | input | power-down, active high |
 | vdd_core | supply | supply of the load Ld and Rd, tied to vdd in the application and read by the trim |
 | vdd | supply | 1.7 to 1.9 V |
-| vss | ground | also the ground end of Ls, a pin beside s1 |
+| vss | ground | ground of the bias, the follower, the decoupling and the core's substrate ring |
+| vss_in | ground | ground end of Ls and the replica's return, a pin at the left edge below s1 |
 | gate_in | coil | Lg's input end, at the junction of Cin and Rg |
 | g1 | coil | Lg's gate end, M1's gate |
 | s1 | coil | Ls's upper end, M1's source |
@@ -188,14 +227,16 @@ Two commands set up and run everything:
 | Command | What it does |
 |---|---|
 | `make` | draws the layouts and the macro's LEF, then runs every bench at tt and prints its rows |
-| `make test` | runs the unit tests and the model testbench, draws the layouts, checks their current density, writes the macro's wiring for the block configurations, then runs `signoff run` on the five configurations of signoff/ |
+| `make test` | runs the unit tests and the model testbench, draws the layouts, checks their current density and their antennas, writes the macro's wiring for the block configurations, then runs `signoff run` on the five configurations of signoff/ and prints the time of each |
 
-CI runs .ci/run, which installs the Python packages and calls `make test`. All five configurations
-end with SIGNOFF PASS, and so do their release runs. Two planted circuit faults in signoff/lna.toml
-are caught there (a half-width vsf mirror device in the bias schematic by model_s21, Rd wired to vss
-in the macro's schematic and layout by the supply current). Two layout faults are caught as well:
-M1B's gates on g1's via stacks by LVS of lna_core, and a single cut on the vg1 stub of lna_bias by the
-current-density check. signoff/pending lists the open items, each with its reason.
+CI runs .ci/run, which installs make, patch and the Python packages and calls `make test`. All five
+configurations end with SIGNOFF PASS, and so do their release runs. Three planted circuit faults in
+signoff/lna.toml are caught there (a half-width vsf mirror device in the bias schematic by
+model_s21, Rd wired to vss in the macro's schematic and layout by the supply current, and the
+vdd_core damping units shorted in the macro's schematic and layout by package_zsupply). Three layout
+faults are caught as well: M1B's gates on g1's via stacks by LVS of lna_core, a single cut on the vg1
+stub of lna_bias by the current-density check, and the trim0 antenna diode removed from lna_bias by
+`make antenna`. signoff/pending lists the open items, each with its reason.
 
 In a fresh clone of commit 6f18d79 on this 8-core machine, with a copy of the lock beside it and
 an empty HOME, .ci/run took 24 min 47 s, of which `make test` took 1,481 s. The unit tests took
