@@ -7,19 +7,21 @@ on-chip MIM capacitor. The core is an inductively degenerated cascode of nfet_01
 series coil Lx between M1 and M2, which resonates the capacitance of the cascode node. A source
 follower buffers the tuned load. A cascode mirror with a 4-bit trim DAC biases the core, and the
 core current is trimmed to 4 mA once in production. The macro lna_macro holds the three blocks,
-the MIM capacitors, Rg, Rd and the wiring, and every coil is a lumped model with a Q of 10, placed
-outside it between the macro's coil pins.
+the MIM capacitors, Rg, Rd, the damped decoupling of both supplies and the wiring, and every coil is
+a lumped model with a Q of 10, placed outside it between the macro's coil pins. The macro is stable
+in a package with its own decoupling alone.
 
-At every corner you get at least 14.8 dB of S21 at 2.44 GHz after trim, an NF of 3.4 dB or less
-and an IIP3 of -5.3 dBm or more from the model, from 12.7 mA of supply current at tt. These and
+At every corner you get at least 14.9 dB of S21 at 2.44 GHz after trim, an NF of 3.3 dB or less
+and an IIP3 of -5.7 dBm or more from the model, from 12.7 mA of supply current at tt. These and
 every figure below come from the release runs of 2026-12-23 on the whole extracted macro
 (`signoff run signoff/lna.toml --release` and the same for lna_core, lna_bias, lna_sf and
-lna_macro, on commit 1a99890 for lna and 9db7c10 for the others), unless a figure names another run.
+lna_macro, on commit 155d8dc for lna, dcf43b2 for lna_bias and 86d8155 for the others), unless a
+figure names another run.
 
 Pins
 ----
 
-The macro is 406.8 um by 187.2 um (76,144 um2). Its pins are listed below in the order of the
+The macro is 406.8 um by 346.4 um (140,906 um2). Its pins are listed below in the order of the
 cell lna, which is the macro with its four coils, followed by the coil pins of the macro.
 
 .. list-table::
@@ -51,7 +53,10 @@ cell lna, which is the macro with its four coils, followed by the coil pins of t
      - 1.7 to 1.9 V, bias and follower
    * - vss
      - ground
-     - two ports, joined inside, one of them the ground end of Ls beside s1
+     - ground of the bias, the follower, the decoupling and the core's substrate ring
+   * - vss_in
+     - ground
+     - the input stage's own ground, the ground end of Ls and the replica's return
    * - gate_in
      - coil
      - Lg's input end, at the junction of Cin and Rg
@@ -83,7 +88,7 @@ The coils are not drawn. Connect them between the coil pins as in ip/lna.spice:
      - 5.5 nH
    * - Ls
      - s1
-     - vss (the port beside s1)
+     - vss_in
      - 1.4 nH
    * - Lx
      - d1
@@ -101,7 +106,8 @@ estimate (5.7 ohm) in series with Lg.
 .. figure:: lna_macro.png
 
    The drawn macro. lna_core sits at the left edge beside the coil pins, lna_bias takes the right,
-   and the MIM arrays lie along the left and top edges.
+   Cin, Cout and the vg2 bypass lie at the left and in the middle, and the decoupling of vdd_core
+   and vdd fills the top with its damping resistors along the top edge.
 
 Operation
 ---------
@@ -228,6 +234,95 @@ the netlists of commit c32777c, before the macro was drawn), gave IIP3 -5.57 dBm
 model's -5.23 dBm, so the model read 0.34 dB high there. The input 1 dB compression point is
 -15.1 dBm at tt and -17.1 dBm at ss_cold, where the follower clips.
 
+Supplies, ground and package
+----------------------------
+
+The specification's rows drive vdd and vdd_core from ideal sources and tie vss, vss_in, the RF
+source and the mixer to one ground. On a die in a package the macro has neither, so it carries its
+own damped decoupling and gives the input stage its own ground pin:
+
+- Each of vdd and vdd_core has 42 MIM units of 25 um (53 pF) in series with 16 poly resistor units
+  in parallel (6.4 ohm, about 1.5 times sqrt(L/C) of a 1 nH bondwire and the 53 pF). No other
+  decoupling is needed on the die for the LNA.
+- vss_in carries the ground end of Ls and the return of the replica's source bank. The follower,
+  the bias and the decoupling return on vss. Give each its own bondwire.
+- Ls stays 1.4 nH. The bondwire of vss_in and the shared ground path of the package add to it, so
+  S21 in a package is about 2.4 dB under the ideal figure. Do not shorten Ls to make up for it,
+  because the replica's source bank copies the DC drop of the 1.4 nH coil.
+
+The bench package (benches/package.sp with benches/package.inc) places the whole extracted macro in
+this package model after the trim, and steps the 12 cases of the model by alterparam in one ngspice
+session per corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+   * - vdd and vdd_core
+     - each from the board through its own bondwire, 0.5, 1 and 3 nH
+   * - vss and vss_in
+     - each through its own 0.5 nH bondwire into the package ground
+   * - package ground
+     - to the board's ground, the RF source's reference, through 0.1 or 0.3 nH
+   * - coupling
+     - 0 or 0.3 between the bondwires of vss and vdd, and of vss_in and vdd_core
+   * - mixer and port 2
+     - on the macro's vss, because the mixer is on the same die
+
+The rows take K and abs(delta) from 0.1 to 10 GHz (200 points a decade from 0.3 to 3 GHz) over
+every case, S11, S21 and NF at 1 nH and 0.3 nH with both couplings, and the peak supply impedance
+of each supply pin at 1 nH against sqrt(L/C) of the bondwire and the pin's 53 pF (4.34 ohm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - K, least
+     - abs(delta), most
+     - Supply peak over sqrt(L/C)
+     - S11
+     - S21
+     - NF
+   * - tt
+     - 1.91
+     - 0.977
+     - 1.68
+     - -18.5 dB
+     - 12.90 dB
+     - 3.36 dB
+   * - ss_hot
+     - 1.89
+     - 0.976
+     - 1.71
+     - -19.3 dB
+     - 13.69 dB
+     - 3.91 dB
+   * - ss_cold
+     - 1.66
+     - 0.976
+     - 1.68
+     - -18.2 dB
+     - 14.02 dB
+     - 2.73 dB
+   * - ff_cold
+     - 1.51
+     - 0.978
+     - 1.89
+     - -14.8 dB
+     - 12.57 dB
+     - 2.60 dB
+
+The limits are K above 1, abs(delta) below 1, a peak of at most 2 (a supply resonance Q of at most
+2), S11 at most -7 dB, S21 at least 11 dB and NF at most 4.5 dB. The least K lies near the supply
+resonance at 0.5 to 0.6 GHz or, with coupling, near 1 to 2 GHz. With 10 pF of undamped decoupling on
+vdd_core, none on vdd and Ls on vss, a hand deck with the same package gave K down to -29.6 at tt.
+
+.. figure:: datasheet_package.png
+
+   Rollett K and Edwards' mu from 0.1 to 10 GHz on the ideal supplies and in the package case with
+   the least K at each corner.
+
 Model
 -----
 
@@ -310,22 +405,22 @@ from the untrimmed k of the trim, which is read at 27 C and 1.8 V. The release r
      - 3.954 mA
    * - G
      - GAIN_REF
-     - 15.11 dB
-     - 16.19 dB
-     - 16.65 dB
-     - 14.76 dB
+     - 15.29 dB
+     - 16.37 dB
+     - 16.83 dB
+     - 14.93 dB
    * - n
      - GAIN_EXPONENT
-     - 0.349
-     - 0.367
-     - 0.327
-     - 0.316
+     - 0.350
+     - 0.368
+     - 0.328
+     - 0.317
    * - a3
      - A3
-     - -177 /V2
-     - -277 /V2
-     - -305 /V2
-     - -172 /V2
+     - -193 /V2
+     - -312 /V2
+     - -338 /V2
+     - -188 /V2
    * - Vclip
      - CLIP_V
      - 0.333 V
@@ -334,28 +429,28 @@ from the untrimmed k of the trim, which is read at 27 C and 1.8 V. The release r
      - 0.358 V
    * - f0
      - BAND_HZ
-     - 2.464 GHz
-     - 2.570 GHz
-     - 2.522 GHz
-     - 2.379 GHz
+     - 2.492 GHz
+     - 2.596 GHz
+     - 2.551 GHz
+     - 2.409 GHz
    * - Q
      - BAND_Q
-     - 1.22
+     - 1.24
+     - 1.29
      - 1.27
-     - 1.25
      - 1.26
    * - td
      - ENABLE_DELAY
      - 401 ns
      - 411 ns
-     - 451 ns
+     - 450 ns
      - 400 ns
    * - tau
      - ENABLE_TAU
-     - 33.0 ns
-     - 40.9 ns
-     - 37.3 ns
-     - 25.8 ns
+     - 32.9 ns
+     - 40.8 ns
+     - 37.1 ns
+     - 25.6 ns
 
 G is given in dB (20 log10 of GAIN_REF), and a3 refers to rfin. The parameters are rounded here,
 and fit.json holds them in full. The resonator's Q near 1.2 comes from the input match and the
@@ -374,24 +469,24 @@ the table of electrical characteristics:
    * - model_s21
      - S21 at the trim code against .sp on the extracted macro
      - 0.5 dB
-     - 0.054 dB (ss_cold)
+     - 0.050 dB (ss_cold)
    * - model_code_s21
      - S21 at codes 0, 7 and 15, and at iref 0.8 and 1.2 with the extracted macro's code, against
        .sp on the extracted macro
      - 0.5 dB
-     - 0.061 dB (ff_cold)
+     - 0.064 dB (ss_hot)
    * - model_band
      - S21 at 2.0 and 3.0 GHz against .sp on the extracted macro
      - 1 dB
-     - 0.064 dB (ss_cold)
+     - 0.063 dB (ss_cold)
    * - model_p1db
      - input 1 dB compression point against the transistors' sweep
      - 1 dB
-     - 0.85 dB (ff_cold)
+     - 0.83 dB (ff_cold)
    * - model_settle
      - core current within 2% after pd falls, against the power-up run of the extracted macro
      - 10%
-     - 0.45% (ff_cold)
+     - 0.46% (ff_cold)
 
 The fit is made on the schematic and checked on the extracted macro, so these rows compare two
 different netlists. Only model_p1db compares the model with the schematic that it was fitted on.
@@ -475,7 +570,8 @@ change could remove (M1's gate resistance, Rd and the bias devices) take about a
      - 1.155
 
 The shares are of the output noise power at 2.44 GHz. The figures come from `make noise-budget` on
-commit e584114, whose totals reproduce the noise bench's NF within 0.005 dB at both corners.
+commit e584114, before the met5 g1 straps lowered NF by about 0.07 dB, and its totals reproduce the
+noise bench's NF of that commit within 0.005 dB at both corners.
 noise_budget.rst gives the budget at 2.44 GHz as well and says how the parts are found.
 
 Output match and isolation
@@ -493,17 +589,17 @@ this source. The s_params bench prints the worst S22 over 2.40 to 2.48 GHz and t
      - S22, worst over 2.40 to 2.48 GHz
      - S12, worst over 0.1 to 10 GHz
    * - tt
-     - -3.39 dB (2.40 GHz)
-     - -47.3 dB (6.3 GHz)
+     - -3.33 dB (2.40 GHz)
+     - -46.8 dB (6.3 GHz)
    * - ss_hot
-     - -3.95 dB (2.40 GHz)
-     - -48.0 dB (5.8 GHz)
+     - -3.89 dB (2.40 GHz)
+     - -47.8 dB (6.0 GHz)
    * - ss_cold
-     - -3.42 dB (2.40 GHz)
-     - -48.1 dB (6.0 GHz)
+     - -3.38 dB (2.40 GHz)
+     - -47.7 dB (6.0 GHz)
    * - ff_cold
-     - -2.46 dB (2.40 GHz)
-     - -49.1 dB (6.6 GHz)
+     - -2.41 dB (2.40 GHz)
+     - -48.9 dB (6.6 GHz)
 
 These are the figures of the release run at the nominal reference. At iref 0.8 and 1.2 they move
 by less than 0.01 dB in S22 and 0.4 dB in S12.
@@ -513,7 +609,7 @@ Layout views
 
 `make layout` writes the GDS of every drawn block to build/layout/. The Magic run that draws
 lna_macro also writes its LEF abstract, build/layout/lna_macro.lef, from the drawn cell and the
-port labels of its pins. The abstract contains the macro's size (406.76 um by 187.2 um), every pin
+port labels of its pins. The abstract contains the macro's size (406.76 um by 346.405 um), every pin
 as a rectangle on its own metal at the macro's edge, and obstruction on li1 and met1 to met5 over
 the rest of the macro, cut back from each pin by the layer's spacing. No route can cross the macro
 on any layer.
@@ -530,7 +626,7 @@ on any layer.
      - INPUT
      - ANALOG
    * - rfout
-     - met4, top
+     - met4, right
      - OUTPUT
      - ANALOG
    * - iref
@@ -550,7 +646,11 @@ on any layer.
      - INOUT
      - POWER
    * - vss
-     - met4, left (beside s1), and met5, bottom
+     - met5, bottom
+     - INOUT
+     - GROUND
+   * - vss_in
+     - met4, left (below s1)
      - INOUT
      - GROUND
    * - gate_in, g1
@@ -564,10 +664,9 @@ on any layer.
 
 The coil pins are the only pins with DIRECTION INOUT and USE ANALOG. LEF cannot name the coil
 that joins two of them, so connect the coils by their pin pairs: Lg from gate_in to g1, Ls from s1
-to the vss pin at the left edge, Lx from d1 to s2 and Ld from vdd_core to d2. The two vss ports
-are joined inside the macro, and the left one is the ground end of Ls that the replica's return is
-tied to. The lef check of `signoff run signoff/lna_macro.toml` compares the abstract with the
-layout, and that run ended with SIGNOFF PASS on commit 3d0057f.
+to vss_in, Lx from d1 to s2 and Ld from vdd_core to d2. vss_in and vss are joined only through the
+substrate inside the macro, so give each its own bondwire. The lef check of `signoff run signoff/lna_macro.toml` compares the abstract with the
+layout, and its release run ended with SIGNOFF PASS on commit 86d8155.
 
 Electrical characteristics
 --------------------------
@@ -617,10 +716,13 @@ Verification
 ------------
 
 `make test` runs the unit tests, the model testbench in Icarus, the current-density check of the
-drawn paths and `signoff run` on the five configurations of signoff/. The lef check of
-signoff/lna_macro.toml compares the macro's LEF with its layout. Two planted circuit faults
-are checked there: a half-width vsf mirror device in the bias schematic must fail model_s21, and Rd
-wired to vss in the macro's schematic and layout must fail the supply current. Two layout faults
-are checked as well: M1B's gate via on g1 must fail LVS of lna_core, and a single cut on the vg1
-stub of lna_bias must fail the current-density check. The crossings of the corners are
+drawn paths, Magic's antenna check of every drawn cell and the macro, and `signoff run` on the five
+configurations of signoff/. The lef check of signoff/lna_macro.toml compares the macro's LEF with
+its layout. Three planted circuit faults are checked there: a half-width vsf mirror device in the
+bias schematic must fail model_s21, Rd wired to vss in the macro's schematic and layout must fail the
+supply current, and the vdd_core damping resistors shorted in the macro's schematic and layout must
+fail package_zsupply. Three layout faults are checked as well: M1B's gates on g1's via stacks must
+fail LVS of lna_core, a single cut on the vg1 stub of lna_bias must fail the current-density check,
+and lna_bias without the trim0 antenna diode must fail `make antenna`. Every trim line ends in the
+kit's antenna diode beside its last switch. The crossings of the corners are
 run with `make crossings` and recorded in crossings.rst.

@@ -8,7 +8,9 @@ from a review of the plan for the layouts and the model, 21 to 27 from a review 
 bias, and 28 to 32 from a review of the plan for the drawn macro. The table gives each finding with
 its failing case, its severity, the fix in this design and the row, test or run that covers it. A
 finding whose part is not built yet is open and stands on the pending list of the sign-off.
-Finding 33, on the model's gain law, comes from the same review.
+Finding 33, on the model's gain law, comes from the same review. Findings 34 to 41 come from a
+review of the drawn macro and of the plan for the gain trim, and 42 to 46 from a review of the plan
+for the package.
 
 Findings
 --------
@@ -271,11 +273,6 @@ Findings
      - Row untrimmed_k_mismatch (sigma over mean of 30 samples at most 1/60, so 3 sigma within 5%) and
        the design run make mismatch-split.
 
-The case S1 held for the plan, and for the first cut as well. With the replica at 1/4 of M1 and the
-mirror at 2 um by 0.5 um, `make mismatch-split` over 60 seeds gave 1.45% sigma for M1 against M1B,
-1.83% for the mirror and 0.36% for the DAC, so 2.37% for k and 7.1% at 3 sigma. After the fix the same
-run gives 1.25%, 0.60% and 0.35%, so 1.34% for k, and the 30 samples of row untrimmed_k_mismatch give
-1.27% (`signoff sim signoff/lna.toml trim --corner tt`).
    * - 33
      - Over the codes the core current moves by a factor of 1.6 while S21 moves about 1.5 dB, so a
        gain proportional to the current misses the transistors by more than 1 dB and a square-root
@@ -286,3 +283,98 @@ run gives 1.25%, 0.60% and 0.35%, so 1.34% for k, and the 30 samples of row untr
        run of the extracted macro.
      - Rows model_code_s21 (codes 0, 7 and 15, and iref 0.8 and 1.2 at the held code, against .sp
        on the extracted macro) and model_settle.
+   * - 34
+     - A 4-bit load trim cannot cover the spread of S21 in steps of 0.2 dB, and an off pfet leaves an
+       R-C branch on d2.
+     - serious
+     - Open. Its part, the load trim, is not built yet.
+     - None yet.
+   * - 35
+     - A detector read with the tone on alone is off by several dB, from the offset of its twin and
+       the spread of its law's slope.
+     - serious
+     - Open. Its part, the RF detector, is not built yet.
+     - None yet.
+   * - 36
+     - A gain trim read by whole-macro transients takes over an hour a code and cannot run in CI.
+     - serious
+     - Open. Its part, the composed gain-trim bench, is not built yet.
+     - None yet.
+   * - 37
+     - With segments that only lower the gain, a typical part falls under the stretch row.
+     - serious
+     - Open. Its part, the load trim with a raised Rd0, is not built yet.
+     - None yet.
+   * - 38
+     - The met4 g1 straps doubled g1's wiring capacitance to 114.8 fF against a budget of 50 fF, which
+       cost about 0.8 dB of S21 and 0.24 dB of NF.
+     - serious
+     - g1 runs on met5 straps fed by a via stack at each M1 group, with no met2 bus, at the same
+       5.7 ohm. g1 reads 82.9 fF. The budget is out of reach at this resistance after three drawn
+       attempts, because about 40 fF lies inside M1's groups and two minimum-width met5 straps add
+       18.6 fF, so the figure stands on the pending list.
+     - Rows s21 and nf (S21 15.14 to 15.35 dB and NF 2.85 to 2.78 dB at tt, 16.23 to 16.44 dB and
+       3.33 to 3.26 dB at ss_hot, `signoff sim signoff/lna.toml s_params` and `noise` before and
+       after the met5 straps), the README's figure from benches/net_capacitance.py, and the notes
+       core_layout_g1_narrow_straps, core_layout_g1_met5_straps and core_layout_g1_wiring_budget.
+   * - 39
+     - The met3 hops of trim0 to trim2 break the kit's antenna ratio (1561, 1013 and 560 against
+       400), and nothing checks antennas.
+     - serious
+     - Every trim line ends in the kit's diode beside its last switch in lna_bias, in the layout and
+       the schematic.
+     - `make antenna` in `make test` (zero violations in every cell and the macro), its planted case
+       without the trim0 diode, and tests/test_antenna.py.
+   * - 40
+     - CI took twice the time reported on another machine.
+     - minor
+     - `make signoff` prints each configuration's time. The package bench runs one ngspice session
+       of about a minute per corner, and its fault shorts the damper, which only package_zsupply
+       needs to see.
+     - The CI log of the closing run, quoted in the README.
+   * - 41
+     - In a package the macro is unstable: the vdd_core bondwire rings with 10 pF of undamped
+       decoupling, and a shared ground makes K negative at every corner.
+     - serious
+     - Each supply has 42 MIM units (53 pF) in series with 16 poly units (6.4 ohm). The core's
+       source bank and Ls return on their own pin vss_in. A hand deck with the same package on the
+       extracted macro before the change (10 pF undamped on vdd_core, Ls on vss) gave K down to
+       -29.6 at tt.
+     - Rows package_k, package_delta, package_s11, package_s21 and package_nf at every corner.
+   * - 42
+     - No include could move port 2 off the board's ground, and the reference alone decided K.
+     - serious
+     - The decks put port 1 on rfgnd and port 2, the mixer load and the noise output on mixgnd.
+       benches/board_ideal.inc ties both to ground, and benches/package.inc ties mixgnd to vss.
+     - tests/test_package.py (the package include ties mixgnd to vss, and the decks name their
+       references).
+   * - 43
+     - One shared inductance makes a separate input return either change nothing or pass by
+       construction.
+     - serious
+     - The package model gives every bonded pin its own bondwire into a package ground, a shared
+       path of 0.1 or 0.3 nH to the board, and coupling of 0 or 0.3 between neighbouring bondwires.
+     - The package rows, with every case printed by the bench.
+   * - 44
+     - A shorted damper shows only at one frequency point of K.
+     - serious
+     - Row package_zsupply bounds the peak supply impedance at 1 nH to twice sqrt(L/C).
+     - Fault core_damper_shorted of signoff/lna.toml, caught by package_zsupply (25.3 against 2 at
+       tt in a copy, `signoff sim signoff/lna.toml package` on the patched macro).
+   * - 45
+     - Ls at 1.1 nH moves the replica's copy of its DC drop and breaks the untrimmed k.
+     - serious
+     - Ls stays 1.4 nH in every bench, and the package's ground path adds to it in the package rows.
+     - Row untrimmed_k_process, unchanged.
+   * - 46
+     - A damper tuned to one bondwire fails at another.
+     - serious
+     - The bench trims once and steps supplies of 0.5, 1 and 3 nH, grounds of 0.1 and 0.3 nH and
+       couplings of 0 and 0.3 by alterparam, and the damper sits at about 1.5 times sqrt(L/C) of 1 nH.
+     - Row package_k, worst over the 12 cases.
+
+The case S1 held for the plan, and for the first cut as well. With the replica at 1/4 of M1 and the
+mirror at 2 um by 0.5 um, `make mismatch-split` over 60 seeds gave 1.45% sigma for M1 against M1B,
+1.83% for the mirror and 0.36% for the DAC, so 2.37% for k and 7.1% at 3 sigma. After the fix the same
+run gives 1.25%, 0.60% and 0.35%, so 1.34% for k, and the 30 samples of row untrimmed_k_mismatch give
+1.27% (`signoff sim signoff/lna.toml trim --corner tt`).

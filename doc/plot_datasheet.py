@@ -22,12 +22,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import package  # noqa: E402
 import stability  # noqa: E402
 from benches import linearity_fit  # noqa: E402
 from trim.procedure import CODES, TARGET, WINDOW  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-PLOTS = ["sparams", "stability", "linearity", "bias", "power_up"]
+PLOTS = ["sparams", "stability", "package", "linearity", "bias", "power_up"]
 SPEC_FOLDER = ROOT / "build" / "signoff" / "lna" / "spec"
 DESIGN_FOLDER = ROOT / "build" / "datasheet"
 DOC_FOLDER = ROOT / "doc"
@@ -513,6 +514,50 @@ def draw_stability(options):
     finish(figure, [options.spec_source.footnote("s_params")], options.out / "datasheet_stability.png")
 
 
+def draw_package(options):
+    data = {}
+    for corner in options.corners:
+        path = options.spec / "s_params" / corner / "lna.s2p"
+        network = read_network(path)
+        check_span(path, network.f, *WIDE_HZ)
+        ideal = (network.f, network.stability, edwards_mu(network.s))
+
+        # Take the package case with the least K, held to the figure of the post script
+        folder = options.spec / "package" / corner
+        worst = None
+        try:
+            for index, case in enumerate(package.CASES):
+                frequency, s = package.read_sweep(folder, index)
+                k, delta, mu = package.stability_figures(frequency, s)
+                if worst is None or k.min() < worst[2].min():
+                    worst = (case, frequency, k, mu)
+        except package.PackageError as error:
+            raise PlotError(f"{shown(folder)}: {error}") from None
+        printed = printed_figure(folder / "post.log", "k_min")
+        if abs(worst[2].min() - printed) > PRINTED_RELATIVE * abs(printed):
+            raise PlotError(f"{shown(folder)} gives K {worst[2].min():.6g}, but its post printed {printed:.6g}")
+        say(f"{corner}: ideal K at least {np.min(ideal[1]):.3g}, package K at least {worst[2].min():.3g} "
+            f"({package.case_name(worst[0])}), package mu at least {worst[3].min():.4f}")
+        data[corner] = (ideal, worst)
+
+    # Draw K and mu, ideal supplies solid and the package's worst case dashed
+    figure, axes = new_figure(1, 2)
+    for index, (corner, (ideal, worst)) in enumerate(data.items()):
+        line = color(corner, index)
+        axes[0].loglog(ideal[0] / 1e9, ideal[1], color=line)
+        axes[0].loglog(worst[1] / 1e9, worst[2], color=line, linestyle="--")
+        axes[1].semilogx(ideal[0] / 1e9, ideal[2], color=line)
+        axes[1].semilogx(worst[1] / 1e9, worst[3], color=line, linestyle="--")
+    for axis, title in zip(axes, ("Rollett K", "Edwards mu")):
+        axis.axhline(1, color="0.3", linewidth=0.8, linestyle=":")
+        axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.85", zorder=0)
+        axis.set_title(f"{title}, ideal (solid) and package (dashed)")
+        axis.set_xlabel("Frequency (GHz)")
+        axis.grid(True, which="both", alpha=0.3)
+    corner_legend(axes[0], list(data), loc="upper right")
+    finish(figure, [options.spec_source.footnote("s_params and package")], options.out / "datasheet_package.png")
+
+
 def draw_linearity(options):
     data = {}
     for corner in options.corners:
@@ -696,8 +741,8 @@ def draw_power_up(options):
     finish(figure, [options.spec_source.footnote("power_up")], options.out / "datasheet_power_up.png")
 
 
-DRAWERS = {"sparams": draw_sparams, "stability": draw_stability, "linearity": draw_linearity,
-           "bias": draw_bias, "power_up": draw_power_up}
+DRAWERS = {"sparams": draw_sparams, "stability": draw_stability, "package": draw_package,
+           "linearity": draw_linearity, "bias": draw_bias, "power_up": draw_power_up}
 
 
 def names(text, known, what):

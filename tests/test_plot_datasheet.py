@@ -78,6 +78,18 @@ def make_runs(root, corners=("tt", "ff_cold")):
         worst = plots.stability.evaluate(folder / "lna.s2p")
         (folder / "post.log").write_text(f"k_min = {worst.k_min:.6g}\ndelta_max = {worst.delta_max:.6g}\n")
 
+        folder = spec / "package" / corner
+        folder.mkdir(parents=True)
+        sweeps = {"low": np.geomspace(0.1e9, 0.3e9, 20)[:-1], "mid": np.geomspace(0.3e9, 3e9, 201)[:-1],
+                  "high": np.geomspace(3e9, 10.2e9, 22)}
+        for index in range(len(plots.package.CASES)):
+            for piece, frequencies in sweeps.items():
+                write_s2p(folder / f"package_{index}_{piece}.s2p", frequencies, s11, s21 * 0.8,
+                          0.01 * (2 if index == 5 else 1), 0.3)
+        k_least = min(plots.package.stability_figures(*plots.package.read_sweep(folder, index))[0].min()
+                      for index in range(len(plots.package.CASES)))
+        (folder / "post.log").write_text(f"k_min = {k_least:.6g}\n")
+
         folder = spec / "noise" / corner
         folder.mkdir(parents=True)
         frequency = np.linspace(2.40e9, 2.48e9, 17)
@@ -323,7 +335,7 @@ def test_every_plot_from_complete_runs(runs, capsys):
     spec, design, out = runs
     code, output, _ = run_main(capsys, spec, design, out)
     assert code == 0
-    assert "drew 5 plots" in output
+    assert "drew 6 plots" in output
     assert "IIP3 -0.30 dBm where the lines cross" in output
     assert "the sweeps are the same" not in output
     for name in plots.PLOTS:
@@ -446,7 +458,7 @@ def test_missing_run_folders_fail_from_the_command_line(tmp_path):
                           capture_output=True, text=True, timeout=120)
     print(done.stdout, done.stderr)
     assert done.returncode == 1
-    assert "5 of 5 plots failed" in done.stderr
+    assert "6 of 6 plots failed" in done.stderr
     assert not (tmp_path / "doc").exists() or not any((tmp_path / "doc").iterdir())
 
 

@@ -98,10 +98,10 @@ model leaves out.
 
 | Cell | Area | Wiring capacitance | Layout |
 |---|---|---|---|
-| lna_core | 2,562 um2 (65.3 um by 39.2 um) | 447 fF | layout/lna_core.tcl, doc/lna_core.png |
-| lna_bias | 32,849 um2 (309.8 um by 106.0 um) | 4,043 fF | layout/lna_bias.tcl, doc/lna_bias.png |
+| lna_core | 2,562 um2 (65.3 um by 39.2 um) | 439 fF | layout/lna_core.tcl, doc/lna_core.png |
+| lna_bias | 32,849 um2 (309.8 um by 106.0 um) | 4,044 fF | layout/lna_bias.tcl, doc/lna_bias.png |
 | lna_sf | 780 um2 (50.2 um by 15.6 um) | 141 fF | layout/lna_sf.tcl, doc/lna_sf.png |
-| lna_macro | 140,906 um2 (406.8 um by 346.4 um) | see its release run | layout/lna_macro.tcl, doc/lna_macro.png |
+| lna_macro | 140,906 um2 (406.8 um by 346.4 um) | 11,474 fF, the blocks' own included | layout/lna_macro.tcl, doc/lna_macro.png |
 
 The areas and wiring capacitances are the figures of the release runs of the cells' own
 configurations. The Magic run that draws lna_macro also writes its LEF abstract,
