@@ -472,6 +472,16 @@ def draw_sparams(options):
     finish(figure, [options.spec_source.footnote("s_params and noise")], options.out / "datasheet_sparams.png")
 
 
+def unity_axes(axes, titles, style):
+    # Mark the limit of 1 and the band on each stability axis
+    for axis, title in zip(axes, titles):
+        axis.axhline(1, color="0.3", linewidth=0.8, linestyle=style)
+        axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.85", zorder=0)
+        axis.set_title(title)
+        axis.set_xlabel("Frequency (GHz)")
+        axis.grid(True, which="both", alpha=0.3)
+
+
 def draw_stability(options):
     data = {}
     for corner in options.corners:
@@ -504,12 +514,7 @@ def draw_stability(options):
         axes[0].loglog(frequency / 1e9, k, color=line)
         axes[1].semilogx(frequency / 1e9, delta, color=line)
         axes[2].semilogx(frequency / 1e9, mu, color=line)
-    for axis, title in zip(axes, ("Rollett K", "|delta|", "Edwards mu")):
-        axis.axhline(1, color="0.3", linewidth=0.8, linestyle="--")
-        axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.85", zorder=0)
-        axis.set_title(f"{title}, 0.1 to 10 GHz")
-        axis.set_xlabel("Frequency (GHz)")
-        axis.grid(True, which="both", alpha=0.3)
+    unity_axes(axes, [f"{title}, 0.1 to 10 GHz" for title in ("Rollett K", "|delta|", "Edwards mu")], "--")
     corner_legend(axes[0], list(data), loc="upper right")
     finish(figure, [options.spec_source.footnote("s_params")], options.out / "datasheet_stability.png")
 
@@ -548,12 +553,7 @@ def draw_package(options):
         axes[0].loglog(worst[1] / 1e9, worst[2], color=line, linestyle="--")
         axes[1].semilogx(ideal[0] / 1e9, ideal[2], color=line)
         axes[1].semilogx(worst[1] / 1e9, worst[3], color=line, linestyle="--")
-    for axis, title in zip(axes, ("Rollett K", "Edwards mu")):
-        axis.axhline(1, color="0.3", linewidth=0.8, linestyle=":")
-        axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.85", zorder=0)
-        axis.set_title(f"{title}, ideal (solid) and package (dashed)")
-        axis.set_xlabel("Frequency (GHz)")
-        axis.grid(True, which="both", alpha=0.3)
+    unity_axes(axes, [f"{title}, ideal (solid) and package (dashed)" for title in ("Rollett K", "Edwards mu")], ":")
     corner_legend(axes[0], list(data), loc="upper right")
     finish(figure, [options.spec_source.footnote("s_params and package")], options.out / "datasheet_package.png")
 

@@ -238,15 +238,15 @@ faults are caught as well: M1B's gates on g1's via stacks by LVS of lna_core, a 
 stub of lna_bias by the current-density check, and the trim0 antenna diode removed from lna_bias by
 `make antenna`. signoff/pending lists the open items, each with its reason.
 
-In a fresh clone of commit 6f18d79 on this 8-core machine, with a copy of the lock beside it and
-an empty HOME, .ci/run took 24 min 47 s, of which `make test` took 1,481 s. The unit tests took
-121 s. The sign-off logs give the longest items: for signoff/lna.toml 543 s of rows (the trim bench
-with its mismatch samples and the linearity bench are most of it) and 326 s for the two planted
-circuit faults, and for signoff/lna_bias.toml 219 s for its planted fault, which reruns the
-current-density check in a copy. The clone of the commit before it, b13712c, took 34 min 11 s
-(rows 875 s). Two changes took the difference: the trim tester no longer repeats the plain-deck
-search on a mismatch sample, whose repeat no row reads (trim_agreement reads the nominal runs at
-tt, ss_cold and ff_cold), and `make current-density` runs its four corners side by side.
+In a fresh clone of commit fee7de4 on this 8-core machine, with a copy of the lock beside it and
+an empty HOME, .ci/run took 25 min 22 s, of which `make test` took 1,517 s. The unit tests took 87 s.
+`make signoff` prints each configuration's time: signoff/lna.toml 845 s (471 s of rows, of which the
+package bench takes about a minute a corner, and 373 s for its three planted circuit faults),
+lna_core 18 s, lna_bias 282 s (238 s for its planted fault, which reruns the current-density check in
+a copy), lna_sf 12 s and lna_macro 62 s. Before the package bench, the clone of commit 6f18d79 took
+24 min 47 s, and the clone of b13712c 34 min 11 s, until the trim tester stopped repeating the
+plain-deck search on mismatch samples (no row reads that repeat) and `make current-density` ran its
+four corners side by side.
 
 Design runs outside CI:
 
