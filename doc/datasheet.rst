@@ -247,7 +247,7 @@ own damped decoupling and gives the input stage its own ground pin:
 - vss_in carries the ground end of Ls and the return of the replica's source bank. The follower,
   the bias and the decoupling return on vss. Give each its own bondwire.
 - Ls stays 1.4 nH. The bondwire of vss_in and the shared ground path of the package add to it, so
-  S21 in a package is about 2.4 dB under the ideal figure. Do not shorten Ls to make up for it,
+  S21 in a package is about 2.4 dB under the ideal figure (12.90 against 15.31 dB at tt). Do not shorten Ls to make up for it,
   because the replica's source bank copies the DC drop of the 1.4 nH coil.
 
 The bench package (benches/package.sp with benches/package.inc) places the whole extracted macro in

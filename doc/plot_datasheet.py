@@ -482,12 +482,18 @@ def unity_axes(axes, titles, style):
         axis.grid(True, which="both", alpha=0.3)
 
 
+def read_wide(options, corner):
+    # Read the s_params bench's wide sweep of one corner, 0.1 to 10 GHz
+    path = options.spec / "s_params" / corner / "lna.s2p"
+    network = read_network(path)
+    check_span(path, network.f, *WIDE_HZ)
+    return path, network
+
+
 def draw_stability(options):
     data = {}
     for corner in options.corners:
-        path = options.spec / "s_params" / corner / "lna.s2p"
-        network = read_network(path)
-        check_span(path, network.f, *WIDE_HZ)
+        path, network = read_wide(options, corner)
         inside = (network.f >= WIDE_HZ[0] * (1 - 1e-6)) & (network.f <= WIDE_HZ[1] * (1 + 1e-6))
         s = network.s[inside]
         k = network.stability[inside]
@@ -522,9 +528,7 @@ def draw_stability(options):
 def draw_package(options):
     data = {}
     for corner in options.corners:
-        path = options.spec / "s_params" / corner / "lna.s2p"
-        network = read_network(path)
-        check_span(path, network.f, *WIDE_HZ)
+        network = read_wide(options, corner)[1]
         ideal = (network.f, network.stability, edwards_mu(network.s))
 
         # Take the package case with the least K, held to the figure of the post script

@@ -223,6 +223,7 @@ stack [expr {$rd_x + 0.1}] [expr {$rd_y + 0.15}] [expr {$rd_x2 - 0.1}] [expr {$r
 stack [expr {$rd_x + 0.1}] [expr {$rd_y + 5.15}] [expr {$rd_x2 - 0.1}] [expr {$rd_y + 7.0}] metal1 metal4
 
 # Place Cout right of the follower, sf_out bar below and rfout bar above
+# Cout keeps the place it had beside the old 4-column decoupling, clear of Rd's vdd_core riser.
 set cout_x 113.04
 set cout_y [expr {[lindex $sf(out) 1] + 0.6}]
 lassign [mim cout $cout_x $cout_y 20 2 2 -1] cout_w cout_h

@@ -142,7 +142,7 @@ The sign-off runs no antenna rules, so `make antenna` runs Magic's antennacheck 
 technology on lna_core, lna_bias, lna_sf and lna_macro (layout/antenna.tcl), and
 benches/antenna.py reads the logs. It fails on any violation, and when Magic cannot run or a log is
 missing or cannot be read. Without protection the trim0 to trim2 lines broke the kit's ratio of 400
-on metal3 (1561, 1013 and 560 in the macro). Each code line now ends in a diode, and every cell and the
+on metal3 (1561, 1013 and 560 in the macro, Magic's antennacheck on the GDS of commit 124fbfb). Each code line now ends in a diode, and every cell and the
 macro read zero violations. The target also applies a patch that removes the trim0 diode to a copy and
 requires the check to report it.
 
@@ -175,7 +175,8 @@ benches/package.inc) places the whole extracted macro in a package model at its 
 
 The decks name the two references rfgnd and mixgnd. benches/board_ideal.inc ties both to node 0 for
 the specification's benches, and benches/package.inc ties mixgnd to vss. Ls stays 1.4 nH, so the
-package's ground path adds to it, and S21 in the package is about 2.4 dB under the ideal figure.
+package's ground path adds to it, and S21 in the package is about 2.4 dB under the ideal figure
+(12.90 against 15.31 dB at tt in the release run of signoff/lna.toml on commit 155d8dc).
 The bench trims once and steps the 12 package cases by alterparam in one ngspice session per corner.
 Its own rows are package_k and package_delta (every case), package_zsupply (the supply impedance at 1
 nH against sqrt(L/C) of the bondwire and the 53 pF on the pin) and package_s11, package_s21 and
