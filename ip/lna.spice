@@ -1,8 +1,10 @@
 * LNA with its coils
 
-.subckt lna rfin rfout iref trim0 trim1 trim2 trim3 pd vdd_core vdd vss vss_in lx=2.5n
+.subckt lna rfin rfout iref trim0 trim1 trim2 trim3 pd vdd_core vdd vss vss_in
++ ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 lx=2.5n
 
-xmacro rfin rfout iref trim0 trim1 trim2 trim3 pd vdd_core vdd vss gate_in g1 s1 d1 s2 d2 vss_in lna_macro
+xmacro rfin rfout iref trim0 trim1 trim2 trim3 pd vdd_core vdd vss gate_in g1 s1 d1 s2 d2 vss_in
++ ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 lna_macro
 
 * Coils, lumped and outside the macro
 xlg gate_in g1_coil coil l=5.5n
@@ -15,7 +17,8 @@ xld vdd_core d2 coil l=8n
 * Macro wiring
 * A configuration that extracts the macro defines this as empty. One that extracts a single
 * leaf defines it from the extracted macro, on the macro's ports.
-xwiring rfin rfout iref trim0 trim1 trim2 trim3 pd vdd_core vdd vss gate_in g1 s1 d1 s2 d2 vss_in macro_wiring
+xwiring rfin rfout iref trim0 trim1 trim2 trim3 pd vdd_core vdd vss gate_in g1 s1 d1 s2 d2 vss_in
++ ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 macro_wiring
 
 * Estimated gate resistance of M1
 * The kit's nfet model has no gate resistance and the extraction adds none, so it is placed

@@ -5,7 +5,7 @@
 * It rises 0.2 % per kelvin and 50 % per volt of vdd, which moves the code
 * to 11 at -40 C or to 8 at 1.7 V if the search slips off 27 C and 1.8 V.
 
-.subckt lna rfin rfout iref trim0 trim1 trim2 trim3 pd vdd_core vdd vss vss_in
+.subckt lna rfin rfout iref trim0 trim1 trim2 trim3 pd vdd_core vdd vss vss_in ltrim0 ltrim1 ltrim2 ltrim3 ltrim4
 Rref iref vss 10k
 Rin rfin vss 1meg
 Rout rfout vss 1meg

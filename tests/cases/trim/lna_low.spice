@@ -3,7 +3,7 @@
 * The core current is 3.76 mA * (25 + code) / 31.25 * iref_scale at 27 C and
 * 1.8 V, so the untrimmed k is 0.94.
 
-.subckt lna rfin rfout iref trim0 trim1 trim2 trim3 pd vdd_core vdd vss vss_in
+.subckt lna rfin rfout iref trim0 trim1 trim2 trim3 pd vdd_core vdd vss vss_in ltrim0 ltrim1 ltrim2 ltrim3 ltrim4
 Rref iref vss 10k
 Rin rfin vss 1meg
 Rout rfout vss 1meg
