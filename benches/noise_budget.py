@@ -199,6 +199,10 @@ def transistor_parts(drain, gate, source):
         parts.append("follower")
     if gate == "vsf" and channel == {"sf_out", "vss"}:
         parts.append("follower")
+
+    # Load-trim switches and their inverters' pfets, counted with the load
+    if "vdd_core" in channel and not (channel - {"vdd_core"}) & RF_NETS and gate not in RF_NETS:
+        parts.append("Rd")
     if not ({gate} | channel) & RF_NETS and {drain, gate, source} != {"vss"}:
         parts.append("bias")
     return parts
@@ -210,6 +214,10 @@ def resistor_parts(first, second):
     if ends == {"vss"}:
         parts.append("dummies")
     if ends == {"vdd_core", "d2"}:
+        parts.append("Rd")
+
+    # Load-trim units, from d2 to their switches
+    if "d2" in ends and not (ends - {"d2"}) & RF_NETS:
         parts.append("Rd")
     if ends == {"vg1", "gate_in"}:
         parts.append("Rg")

@@ -16,6 +16,9 @@ COUPLINGS = (0, 0.3)
 CASES = [(supply, ground, coupling) for supply in SUPPLIES_H for ground in GROUNDS_H for coupling in COUPLINGS]
 PIECES = ("low", "mid", "high")
 
+# Load codes of the stability, band and noise cases, the default code first
+LOAD_CODES = (15, 0, 31)
+
 # Decoupling of each supply pin: 42 MIM units of 25 um at the kit's nominal 2 fF/um2 and 0.15 um of edge growth
 DECOUPLING_F = 42 * 2e-15 * (25 + 0.15) ** 2
 PROBE_BONDWIRE_H = 1e-9
@@ -37,12 +40,12 @@ def case_name(case):
     return f"supply {supply * 1e9:g} nH, ground {ground * 1e9:g} nH, coupling {coupling:g}"
 
 
-def read_sweep(folder, index):
+def read_sweep(folder, load, index):
     """One package case's three sweeps as frequency and S, in rising frequency."""
     frequencies = []
     parameters = []
     for piece in PIECES:
-        path = folder / f"package_{index}_{piece}.s2p"
+        path = folder / f"package_load{load}_{index}_{piece}.s2p"
         try:
             network = stability.read_network(path)
         except stability.StabilityError as error:
@@ -142,29 +145,33 @@ def evaluate(folder):
     folder = Path(folder)
     lines = []
 
-    # Stability over every package case
-    k_worst = (math.inf, None, None)
-    delta_worst = (-math.inf, None, None)
-    for index, case in enumerate(CASES):
-        frequency, s = read_sweep(folder, index)
-        check_span(frequency, f"case {index}")
-        k, delta, mu = stability_figures(frequency, s)
-        lines.append(f"package case {index} ({case_name(case)}): K {k.min():.4g} at {frequency[k.argmin()] / 1e9:.4g} GHz, "
-                     f"|Delta| {delta.max():.4g}, mu {mu.min():.4g} at {frequency[mu.argmin()] / 1e9:.4g} GHz")
-        if k.min() < k_worst[0]:
-            k_worst = (float(k.min()), case, float(frequency[k.argmin()]))
-        if delta.max() > delta_worst[0]:
-            delta_worst = (float(delta.max()), case, float(frequency[delta.argmax()]))
+    # Stability over every package case and load code
+    k_worst = (math.inf, None, None, None)
+    delta_worst = (-math.inf, None, None, None)
+    for load in LOAD_CODES:
+        for index, case in enumerate(CASES):
+            frequency, s = read_sweep(folder, load, index)
+            check_span(frequency, f"load code {load} case {index}")
+            k, delta, mu = stability_figures(frequency, s)
+            lines.append(f"package load code {load} case {index} ({case_name(case)}): K {k.min():.4g} at "
+                         f"{frequency[k.argmin()] / 1e9:.4g} GHz, |Delta| {delta.max():.4g}, mu {mu.min():.4g} at "
+                         f"{frequency[mu.argmin()] / 1e9:.4g} GHz")
+            if k.min() < k_worst[0]:
+                k_worst = (float(k.min()), case, float(frequency[k.argmin()]), load)
+            if delta.max() > delta_worst[0]:
+                delta_worst = (float(delta.max()), case, float(frequency[delta.argmax()]), load)
 
     # Band and noise at 1 nH and 0.3 nH
     s11_worst = -math.inf
     s21_worst = math.inf
     nf_worst = -math.inf
-    for coupling in ("0", "0.3"):
-        s11, s21 = band_figures(folder / f"package_band_{coupling}.s2p")
-        nf = noise_figure(folder / f"package_noise_{coupling}.txt")
-        lines.append(f"package band, coupling {coupling}: S11 {s11:.3f} dB, S21 {s21:.3f} dB, NF {nf:.3f} dB")
-        s11_worst, s21_worst, nf_worst = max(s11_worst, s11), min(s21_worst, s21), max(nf_worst, nf)
+    for load in LOAD_CODES:
+        for coupling in ("0", "0.3"):
+            s11, s21 = band_figures(folder / f"package_load{load}_band_{coupling}.s2p")
+            nf = noise_figure(folder / f"package_load{load}_noise_{coupling}.txt")
+            lines.append(f"package band, load code {load}, coupling {coupling}: S11 {s11:.3f} dB, "
+                         f"S21 {s21:.3f} dB, NF {nf:.3f} dB")
+            s11_worst, s21_worst, nf_worst = max(s11_worst, s11), min(s21_worst, s21), max(nf_worst, nf)
 
     # Supply impedance against sqrt(L/C) of the 1 nH bondwire and the decoupling
     characteristic = math.sqrt(PROBE_BONDWIRE_H / DECOUPLING_F)
@@ -177,8 +184,10 @@ def evaluate(folder):
                              f"peak {peak:.3f} ohm at {at / 1e9:.4g} GHz")
                 ratio_worst = max(ratio_worst, peak / characteristic)
 
-    lines.append(f"package: worst K in {case_name(k_worst[1])} at {k_worst[2] / 1e9:.4g} GHz")
-    lines.append(f"package: worst |Delta| in {case_name(delta_worst[1])} at {delta_worst[2] / 1e9:.4g} GHz")
+    lines.append(f"package: worst K in {case_name(k_worst[1])} at load code {k_worst[3]}, "
+                 f"{k_worst[2] / 1e9:.4g} GHz")
+    lines.append(f"package: worst |Delta| in {case_name(delta_worst[1])} at load code {delta_worst[3]}, "
+                 f"{delta_worst[2] / 1e9:.4g} GHz")
     lines.append(f"package: sqrt(L/C) is {characteristic:.3f} ohm for 1 nH and {DECOUPLING_F * 1e12:.2f} pF")
     figures = {"k_min": k_worst[0], "delta_max": delta_worst[0], "zsupply_q": ratio_worst,
                "s11_db": s11_worst, "s21_db": s21_worst, "nf_db": nf_worst}

@@ -30,47 +30,52 @@ print meas_vdd meas_temp
 destroy all
 
 * Sweep the package at the trimmed code, worst figures in the post
-* Each case writes 0.1 to 0.3, 0.3 to 3 (200 points a decade) and 3 to 10.2 GHz.
-set package_case = 0
-foreach package_supply 0.5n 1n 3n
-  foreach package_ground 0.1n 0.3n
-    foreach package_coupling 0 0.3
-      alterparam package_supply=$package_supply
-      alterparam package_ground=$package_ground
-      alterparam package_coupling=$package_coupling
-      reset
-      echo "package case $package_case: supply $package_supply ground $package_ground coupling $package_coupling"
-      let Rbase = 50
-      sp dec 40 0.1e9 0.3e9
-      wrs2p package_{$package_case}_low.s2p
-      sp dec 200 0.3e9 3e9
-      wrs2p package_{$package_case}_mid.s2p
-      sp dec 40 3e9 10.2e9
-      wrs2p package_{$package_case}_high.s2p
-      destroy all
-      let package_case = $package_case + 1
-      set package_case = "$&package_case"
+* Every case runs at the default load code and at both ends of the load trim. Each case writes
+* 0.1 to 0.3, 0.3 to 3 (200 points a decade) and 3 to 10.2 GHz.
+foreach package_load 15 0 31
+  alterparam load_code=$package_load
+  set package_case = 0
+  foreach package_supply 0.5n 1n 3n
+    foreach package_ground 0.1n 0.3n
+      foreach package_coupling 0 0.3
+        alterparam package_supply=$package_supply
+        alterparam package_ground=$package_ground
+        alterparam package_coupling=$package_coupling
+        reset
+        echo "package load code $package_load case $package_case: supply $package_supply ground $package_ground coupling $package_coupling"
+        let Rbase = 50
+        sp dec 40 0.1e9 0.3e9
+        wrs2p package_load{$package_load}_{$package_case}_low.s2p
+        sp dec 200 0.3e9 3e9
+        wrs2p package_load{$package_load}_{$package_case}_mid.s2p
+        sp dec 40 3e9 10.2e9
+        wrs2p package_load{$package_load}_{$package_case}_high.s2p
+        destroy all
+        let package_case = $package_case + 1
+        set package_case = "$&package_case"
+      end
     end
+  end
+
+  * Read the band and the noise at 1 nH and 0.3 nH, with and without coupling
+  foreach package_coupling 0 0.3
+    alterparam package_supply=1n
+    alterparam package_ground=0.3n
+    alterparam package_coupling=$package_coupling
+    reset
+    let Rbase = 50
+    sp lin 41 2.40e9 2.48e9
+    wrs2p package_load{$package_load}_band_{$package_coupling}.s2p
+    destroy all
+    noise v(rfout, mixgnd) Vport1 lin 17 2.40e9 2.48e9
+    setplot previous
+    wrdata package_load{$package_load}_noise_{$package_coupling}.txt inoise_spectrum
+    destroy all
   end
 end
 
-* Read the band and the noise at 1 nH and 0.3 nH, with and without coupling
-foreach package_coupling 0 0.3
-  alterparam package_supply=1n
-  alterparam package_ground=0.3n
-  alterparam package_coupling=$package_coupling
-  reset
-  let Rbase = 50
-  sp lin 41 2.40e9 2.48e9
-  wrs2p package_band_{$package_coupling}.s2p
-  destroy all
-  noise v(rfout, mixgnd) Vport1 lin 17 2.40e9 2.48e9
-  setplot previous
-  wrdata package_noise_{$package_coupling}.txt inoise_spectrum
-  destroy all
-end
-
-* Probe each supply at 1 nH with both ports terminated and no drive
+* Probe each supply at 1 nH with both ports terminated and no drive, at the default load code
+alterparam load_code=15
 alterparam port_ac=0
 foreach package_ground 0.1n 0.3n
   foreach package_coupling 0 0.3

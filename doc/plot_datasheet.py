@@ -531,22 +531,23 @@ def draw_package(options):
         network = read_wide(options, corner)[1]
         ideal = (network.f, network.stability, edwards_mu(network.s))
 
-        # Take the package case with the least K, held to the figure of the post script
+        # Take the package case and load code with the least K, held to the figure of the post script
         folder = options.spec / "package" / corner
         worst = None
         try:
-            for index, case in enumerate(package.CASES):
-                frequency, s = package.read_sweep(folder, index)
-                k, delta, mu = package.stability_figures(frequency, s)
-                if worst is None or k.min() < worst[2].min():
-                    worst = (case, frequency, k, mu)
+            for load in package.LOAD_CODES:
+                for index, case in enumerate(package.CASES):
+                    frequency, s = package.read_sweep(folder, load, index)
+                    k, delta, mu = package.stability_figures(frequency, s)
+                    if worst is None or k.min() < worst[2].min():
+                        worst = (case, frequency, k, mu, load)
         except package.PackageError as error:
             raise PlotError(f"{shown(folder)}: {error}") from None
         printed = printed_figure(folder / "post.log", "k_min")
         if abs(worst[2].min() - printed) > PRINTED_RELATIVE * abs(printed):
             raise PlotError(f"{shown(folder)} gives K {worst[2].min():.6g}, but its post printed {printed:.6g}")
         say(f"{corner}: ideal K at least {np.min(ideal[1]):.3g}, package K at least {worst[2].min():.3g} "
-            f"({package.case_name(worst[0])}), package mu at least {worst[3].min():.4f}")
+            f"({package.case_name(worst[0])}, load code {worst[4]}), package mu at least {worst[3].min():.4f}")
         data[corner] = (ideal, worst)
 
     # Draw K and mu, ideal supplies solid and the package's worst case dashed

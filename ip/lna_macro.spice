@@ -20,77 +20,78 @@ xcin_4 rfin gate_in sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrg vg1 gate_in vss sky130_fd_pr__res_high_po w=0.69 l=8.6
 
 * Load resistor and its trim
-* Rd0: about 420 ohm across Ld puts code 0 near 1 dB above the gain of the fixed 300 ohm load
-* at ff with passives low. Each load unit adds about 100 uS, so the binary groups of ltrim0 to
-* ltrim4 (1 to 16 units) lower S21 in steps of 0.10 to 0.14 dB over 3.1 to 3.6 dB.
-xrd0 vdd_core d2 vss sky130_fd_pr__res_high_po w=5.73 l=4.2
+* Rd0: about 460 ohm across Ld puts code 0 about 1.9 dB above the gain of the fixed 300 ohm load
+* at ff with passives low. Each load unit adds about 85 uS, so the binary groups of ltrim0 to
+* ltrim4 (1 to 16 units) lower S21 in steps of 0.09 to 0.14 dB over about 3.5 dB. A wider range
+* would put S21 at code 31 under 11 dB at ff in a package.
+xrd0 vdd_core d2 vss sky130_fd_pr__res_high_po w=5.73 l=4.6
 
-* Load units, 0.35 by 8 um, each its own instance so that mismatch acts on every unit
+* Load units, 0.35 by 9 um, each its own instance so that mismatch acts on every unit
 * The kit's poly resistor takes mult into its mismatch only, not its resistance.
 * The switch of each unit sits at its vdd_core end, 1.5 um wide for about 2.3 kohm on at tt,
-* a quarter of the unit. An off switch leaves the unit as an R-C branch on d2 through its
+* about a fifth of the unit. An off switch leaves the unit as an R-C branch on d2 through its
 * drain junction of about 1 fF.
-xunit_1 d2 unit_1 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_1 d2 unit_1 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_1 unit_1 load_on_b0 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_2 d2 unit_2 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_2 d2 unit_2 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_2 unit_2 load_on_b1 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_3 d2 unit_3 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_3 d2 unit_3 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_3 unit_3 load_on_b1 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_4 d2 unit_4 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_4 d2 unit_4 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_4 unit_4 load_on_b2 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_5 d2 unit_5 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_5 d2 unit_5 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_5 unit_5 load_on_b2 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_6 d2 unit_6 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_6 d2 unit_6 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_6 unit_6 load_on_b2 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_7 d2 unit_7 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_7 d2 unit_7 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_7 unit_7 load_on_b2 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_8 d2 unit_8 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_8 d2 unit_8 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_8 unit_8 load_on_b3 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_9 d2 unit_9 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_9 d2 unit_9 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_9 unit_9 load_on_b3 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_10 d2 unit_10 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_10 d2 unit_10 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_10 unit_10 load_on_b3 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_11 d2 unit_11 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_11 d2 unit_11 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_11 unit_11 load_on_b3 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_12 d2 unit_12 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_12 d2 unit_12 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_12 unit_12 load_on_b3 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_13 d2 unit_13 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_13 d2 unit_13 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_13 unit_13 load_on_b3 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_14 d2 unit_14 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_14 d2 unit_14 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_14 unit_14 load_on_b3 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_15 d2 unit_15 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_15 d2 unit_15 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_15 unit_15 load_on_b3 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_16 d2 unit_16 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_16 d2 unit_16 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_16 unit_16 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_17 d2 unit_17 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_17 d2 unit_17 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_17 unit_17 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_18 d2 unit_18 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_18 d2 unit_18 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_18 unit_18 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_19 d2 unit_19 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_19 d2 unit_19 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_19 unit_19 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_20 d2 unit_20 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_20 d2 unit_20 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_20 unit_20 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_21 d2 unit_21 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_21 d2 unit_21 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_21 unit_21 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_22 d2 unit_22 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_22 d2 unit_22 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_22 unit_22 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_23 d2 unit_23 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_23 d2 unit_23 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_23 unit_23 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_24 d2 unit_24 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_24 d2 unit_24 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_24 unit_24 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_25 d2 unit_25 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_25 d2 unit_25 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_25 unit_25 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_26 d2 unit_26 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_26 d2 unit_26 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_26 unit_26 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_27 d2 unit_27 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_27 d2 unit_27 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_27 unit_27 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_28 d2 unit_28 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_28 d2 unit_28 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_28 unit_28 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_29 d2 unit_29 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_29 d2 unit_29 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_29 unit_29 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_30 d2 unit_30 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_30 d2 unit_30 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_30 unit_30 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit_31 d2 unit_31 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xunit_31 d2 unit_31 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_31 unit_31 load_on_b4 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Load trim inputs, high turns a group on

@@ -36,18 +36,23 @@ X8 vdd_core d2 vss sky130_fd_pr__res_high_po_5p73 l=3
 X9 vg1 gate_in vss sky130_fd_pr__res_high_po_0p69 l=8.6
 X10 xcore_rep_s vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
 X11 rfin gate_in sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X12 d2 a_unit vss sky130_fd_pr__res_high_po_0p35 l=9
+X13 a_unit a_gate vdd_core vdd_core sky130_fd_pr__pfet_01v8 ad=0.435 pd=3.58 as=0.435 ps=3.58 w=1.5 l=0.15
+X14 a_gate ltrim0 vdd_core vdd_core sky130_fd_pr__pfet_01v8 ad=0.24 pd=2.26 as=0.24 ps=2.26 w=0.84 l=0.15
+X15 a_gate ltrim0 vss vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=1.42 w=0.42 l=0.15
 C0 g1 vss 1.2f
 .ends
 """
 
 # Part of F - 1 of each element at the band centre
-TRANSISTORS = {"x0": 0.20, "x1": 0.10, "x2": 0.08, "x3": 0.02, "x4": 0.01, "x5": 0.01, "x6": 0.02, "x7": 0.0}
+TRANSISTORS = {"x0": 0.20, "x1": 0.10, "x2": 0.08, "x3": 0.02, "x4": 0.01, "x5": 0.01, "x6": 0.02, "x7": 0.0,
+               "x13": 0.002, "x14": 0.001, "x15": 0.001}
 RESISTORS = {"x8.x0.rbody": 0.06, "x8.x0.rhead": 0.03, "x9.x0.rbody": 0.006, "x9.x0.rhead": 0.004,
-             "x10.x0.rbody": 0.005, "x10.x0.rhead": 0.005}
+             "x10.x0.rbody": 0.005, "x10.x0.rhead": 0.005, "x12.x0.rbody": 0.004, "x12.x0.rhead": 0.001}
 LNA = {"xlg.r1": 0.18, "xls.r1": 0.03, "xlx.r1": 0.015, "xld.r1": 0.016, "rg_m1": 0.12}
-EXPECTED = {"M1": 0.30, "M2": 0.08, "bias": 0.04, "follower": 0.03, "Rd": 0.09, "Rg": 0.01, "Lg": 0.18,
+EXPECTED = {"M1": 0.30, "M2": 0.08, "bias": 0.041, "follower": 0.03, "Rd": 0.098, "Rg": 0.01, "Lg": 0.18,
             "Ls": 0.03, "Lx": 0.015, "Ld": 0.016, "M1 gate": 0.12, "dummies": 0.0}
-TOTAL = 0.911
+TOTAL = 0.92
 
 # Worst point of the band at 2.48 GHz, every part 2% higher there
 WORST_SCALE = 1.02

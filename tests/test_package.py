@@ -40,9 +40,9 @@ def sweeps():
             "high": np.geomspace(3e9, 10.2e9, 22)}
 
 
-def write_case(folder, index, s11=0.1, s21=0.5, s12=0.05):
+def write_case(folder, index, s11=0.1, s21=0.5, s12=0.05, load=12):
     for piece, frequencies in sweeps().items():
-        write_s2p(folder / f"package_{index}_{piece}.s2p", frequencies, s11, s21, s12)
+        write_s2p(folder / f"package_load{load}_{index}_{piece}.s2p", frequencies, s11, s21, s12)
 
 
 def write_columns(path, frequencies, values):
@@ -53,14 +53,18 @@ def noise_density(nf_db):
     return math.sqrt((10 ** (nf_db / 10) - 1) * 4 * BOLTZMANN * 290 * 50)
 
 
-def write_folder(folder, worst_case=3, nf=(3.0, 3.5), s21=(13.0, 12.0), peaks=None):
-    for index in range(len(package.CASES)):
-        write_case(folder, index, s12=0.4 if index == worst_case else 0.05)
+def write_folder(folder, worst_case=3, nf=(3.0, 3.5), s21=(13.0, 12.0), peaks=None, worst_load=15):
     band = np.linspace(2.40e9, 2.48e9, 41)
-    for coupling, figure_nf, figure_s21 in zip(("0", "0.3"), nf, s21):
-        write_s2p(folder / f"package_band_{coupling}.s2p", band, 10 ** (-15 / 20), 10 ** (figure_s21 / 20))
-        write_columns(folder / f"package_noise_{coupling}.txt", np.linspace(2.40e9, 2.48e9, 17),
-                      [noise_density(figure_nf)] * 17)
+    for load in (15, 0, 31):
+        for index in range(len(package.CASES)):
+            write_case(folder, index, s12=0.4 if (index, load) == (worst_case, worst_load) else 0.05, load=load)
+        for coupling, figure_nf, figure_s21 in zip(("0", "0.3"), nf, s21):
+            # Codes other than the worst carry a milder band and noise
+            milder = 0 if load == worst_load else 1
+            write_s2p(folder / f"package_load{load}_band_{coupling}.s2p", band, 10 ** ((-15 - milder) / 20),
+                      10 ** ((figure_s21 + milder) / 20))
+            write_columns(folder / f"package_load{load}_noise_{coupling}.txt", np.linspace(2.40e9, 2.48e9, 17),
+                          [noise_density(figure_nf - 0.5 * milder)] * 17)
     ac = np.geomspace(0.05e9, 10e9, 231)
     peaks = peaks or {}
     for supply in ("core", "vdd"):
@@ -85,7 +89,27 @@ def test_worst_k_and_its_case(tmp_path):
     k, delta = rollett(0.1, 0.5, 0.4)
     assert figures["k_min"] == pytest.approx(k, rel=1e-6)
     assert figures["delta_max"] == pytest.approx(delta, rel=1e-6)
-    assert any("worst K in supply 0.5 nH, ground 0.3 nH, coupling 0.3" in line for line in lines)
+    assert any("worst K in supply 0.5 nH, ground 0.3 nH, coupling 0.3 at load code 15" in line for line in lines)
+
+
+def test_worst_k_at_each_end_of_the_load_trim(tmp_path):
+    print("package: the worst K is found at load code 0 and at load code 31")
+    for load in (0, 31):
+        for stale in tmp_path.iterdir():
+            stale.unlink()
+        write_folder(tmp_path, worst_case=6, worst_load=load)
+        lines, figures = package.evaluate(tmp_path)
+        assert figures["k_min"] == pytest.approx(rollett(0.1, 0.5, 0.4)[0], rel=1e-6)
+        assert any(f"coupling 0 at load code {load}" in line and "worst K" in line for line in lines)
+
+
+def test_band_and_noise_at_the_ends_of_the_load_trim(tmp_path):
+    print("package: band and noise are read at every load code")
+    write_folder(tmp_path, nf=(3.0, 3.5), s21=(13.0, 12.0), worst_load=31)
+    figures = package.evaluate(tmp_path)[1]
+    assert figures["nf_db"] == pytest.approx(3.5, abs=1e-6)
+    assert figures["s21_db"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["s11_db"] == pytest.approx(-15.0, abs=1e-6)
 
 
 def test_worst_k_in_a_later_case(tmp_path):
@@ -97,7 +121,7 @@ def test_worst_k_in_a_later_case(tmp_path):
 
 def test_unstable_case_reads_below_one(tmp_path):
     write_folder(tmp_path)
-    write_case(tmp_path, 5, s11=0.6, s21=2.0, s12=0.3)
+    write_case(tmp_path, 5, s11=0.6, s21=2.0, s12=0.3, load=15)
     lines, figures = package.evaluate(tmp_path)
     k, delta = rollett(0.6, 2.0, 0.3)
     assert k < 1
@@ -144,21 +168,28 @@ def test_main_prints_the_figures(tmp_path):
 
 def test_missing_case_fails(tmp_path):
     write_folder(tmp_path)
-    (tmp_path / "package_7_mid.s2p").unlink()
-    with pytest.raises(package.PackageError, match="package_7_mid"):
+    (tmp_path / "package_load15_7_mid.s2p").unlink()
+    with pytest.raises(package.PackageError, match="package_load15_7_mid"):
+        package.evaluate(tmp_path)
+
+
+def test_missing_load_code_fails(tmp_path):
+    write_folder(tmp_path)
+    (tmp_path / "package_load31_noise_0.txt").unlink()
+    with pytest.raises(package.PackageError, match="package_load31_noise_0.txt is missing"):
         package.evaluate(tmp_path)
 
 
 def test_short_sweep_fails(tmp_path):
     write_folder(tmp_path)
-    write_s2p(tmp_path / "package_0_high.s2p", np.geomspace(3e9, 9.5e9, 20), 0.1, 0.5, 0.05)
+    write_s2p(tmp_path / "package_load0_0_high.s2p", np.geomspace(3e9, 9.5e9, 20), 0.1, 0.5, 0.05)
     with pytest.raises(package.PackageError, match="not 0.1 to 10 GHz"):
         package.evaluate(tmp_path)
 
 
 def test_garbled_noise_fails(tmp_path):
     write_folder(tmp_path)
-    path = tmp_path / "package_noise_0.3.txt"
+    path = tmp_path / "package_load15_noise_0.3.txt"
     lines = path.read_text().splitlines()
     lines[4] = lines[4].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")

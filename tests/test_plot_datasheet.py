@@ -82,12 +82,13 @@ def make_runs(root, corners=("tt", "ff_cold")):
         folder.mkdir(parents=True)
         sweeps = {"low": np.geomspace(0.1e9, 0.3e9, 20)[:-1], "mid": np.geomspace(0.3e9, 3e9, 201)[:-1],
                   "high": np.geomspace(3e9, 10.2e9, 22)}
-        for index in range(len(plots.package.CASES)):
-            for piece, frequencies in sweeps.items():
-                write_s2p(folder / f"package_{index}_{piece}.s2p", frequencies, s11, s21 * 0.8,
-                          0.01 * (2 if index == 5 else 1), 0.3)
-        k_least = min(plots.package.stability_figures(*plots.package.read_sweep(folder, index))[0].min()
-                      for index in range(len(plots.package.CASES)))
+        for load in plots.package.LOAD_CODES:
+            for index in range(len(plots.package.CASES)):
+                for piece, frequencies in sweeps.items():
+                    write_s2p(folder / f"package_load{load}_{index}_{piece}.s2p", frequencies, s11, s21 * 0.8,
+                              0.01 * (2 if (index, load) == (5, 0) else 1), 0.3)
+        k_least = min(plots.package.stability_figures(*plots.package.read_sweep(folder, load, index))[0].min()
+                      for load in plots.package.LOAD_CODES for index in range(len(plots.package.CASES)))
         (folder / "post.log").write_text(f"k_min = {k_least:.6g}\n")
 
         folder = spec / "noise" / corner
