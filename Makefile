@@ -97,12 +97,13 @@ test: unit model-check current-density antenna signoff
 unit:
 	$(PYTHON) -m pytest -v tests
 
-# Model testbench at its defaults, then with a higher gain, an expanding a3 and another code
+# Model testbench at its defaults, then with a higher gain, an expanding a3, another code and
+# another load code and step
 model-check:
 	@mkdir -p build/model
 	iverilog -g2012 -s lna_tb -o build/model/default.vvp model/lna.sv model/lna_tb.sv
 	iverilog -g2012 -s lna_tb -P lna_tb.GAIN_REF=8.0 -P lna_tb.A3=+250.0 -P lna_tb.CODE=12 -P lna_tb.HELD_CODE=3 \
-	  -o build/model/second.vvp model/lna.sv model/lna_tb.sv
+	  -P lna_tb.LOAD_CODE=22 -P lna_tb.LOAD_STEP=0.03 -o build/model/second.vvp model/lna.sv model/lna_tb.sv
 	@for run in default second; do \
 	  echo "== model testbench, $$run"; \
 	  (cd build/model && vvp -n $$run.vvp > $$run.log 2>&1) || { cat build/model/$$run.log; exit 1; }; \

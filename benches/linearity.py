@@ -40,6 +40,12 @@ BAND_POINTS = {"band_low": 0, "tone": 44, "band_high": 100}
 CODE_CASES = {"code_0": 0, "code_7": 7, "code_15": 15}
 IREF_CASES = {"iref_low": 0.8, "iref_high": 1.2}
 
+# Load codes on the extracted macro at the held code, and on the schematic at the trim code
+LOAD_CASES = {"load_0": 0, "load_12": 12, "load_31": 31}
+SCHEMATIC_LOAD_CASES = {"load_0": 0, "load_31": 31}
+
+CHECKED_CASES = model_fit.CODE_CASES + model_fit.BAND_CASES + model_fit.LOAD_CASES
+
 # Two-tone level of the model, low enough against its own intercept that the fifth-order terms of
 # the follower's clip stay out of the testbench's formula check
 MODEL_TONE_DBM = -60.0
@@ -93,6 +99,9 @@ def sp_deck(run):
         control += tone_lines(f"{name}_sp_db", [f"code={code}"])
     for name, scale in IREF_CASES.items():
         control += tone_lines(f"{name}_sp_db", ["code=$&trim_best", f"iref_scale={scale * run.iref_scale!r}"])
+    for name, load in LOAD_CASES.items():
+        control += tone_lines(f"{name}_sp_db", ["code=$&trim_best", f"iref_scale={run.iref_scale!r}",
+                                                f"load_code={load}"])
     control.append(".endc")
     return deck_text("* LNA linearity, S21 of the extracted macro", run, run.netlist, PORTS, control)
 
@@ -108,6 +117,8 @@ def model_deck(run, cells, code):
     for name, changed in (("code_0", 0), ("code_15", 15)):
         control += tone_lines(f"{name}_db", [f"code={changed}"],
                               ["op", f"let {name}_current = -i(vcore)", f"print {name}_current"])
+    for name, load in SCHEMATIC_LOAD_CASES.items():
+        control += tone_lines(f"{name}_db", [f"code={code}", f"load_code={load}"])
     control.append(".endc")
     return deck_text("* LNA linearity, model readings on the schematic", run, cells, PORTS, control, code)
 
@@ -263,7 +274,7 @@ def measure(run, environ):
         sp_code = trim_code(sp_output, run.folder / "sp" / "sp.log")
         s21_sp = printed(sp_output, "s21_sp_db", "the S21 run")
         transistor = {f"{name}_s21_db": printed(sp_output, f"{name}_sp_db", "the S21 run")
-                      for name in ("band_low", "band_high", *CODE_CASES, *IREF_CASES)}
+                      for name in ("band_low", "band_high", *CODE_CASES, *IREF_CASES, *LOAD_CASES)}
         print(f"trim code {code} on the schematic, {sp_code} on the extracted macro", flush=True)
 
         # Read the schematic for the gain law, the band and the clip
@@ -271,7 +282,9 @@ def measure(run, environ):
         check_conditions(model_output, run, "of the model readings")
         schematic = read_figures(model_output, ("current", "sink_current", "band_low_db", "tone_db",
                                                 "band_high_db", "code_0_current", "code_0_db",
-                                                "code_15_current", "code_15_db"), "the model readings")
+                                                "code_15_current", "code_15_db",
+                                                *(f"{name}_db" for name in SCHEMATIC_LOAD_CASES)),
+                                 "the model readings")
         powered = {where: read_power_up(job, run, where) for where, job in power_jobs.items()}
 
     for level in sorted(results):
@@ -296,12 +309,14 @@ def measure(run, environ):
     parameters = model_fit.parameters(coefficients, readings)
     for name, value in parameters.items():
         print(f"model {name} = {value:.6g}", flush=True)
+    _, load_miss = model_fit.load_step(model_fit.load_readings(readings))
+    print(f"the load law misses the schematic by {load_miss:.3f} dB at most", flush=True)
 
     # Run the model with the corner's parameters
     formula = fit.cubic_iip3_dbm(coefficients["a1"], coefficients["a3"])
     tone = min(MODEL_TONE_DBM, formula - MODEL_TONE_BELOW_IIP3_DB)
-    conditions = {"code": code, "held_code": sp_code, "iref_scale": run.iref_scale, "vdd": run.vdd,
-                  "two_tone_dbm": tone}
+    conditions = {"code": code, "held_code": sp_code, "load_code": model_fit.DEFAULT_LOAD_CODE,
+                  "iref_scale": run.iref_scale, "vdd": run.vdd, "two_tone_dbm": tone}
     try:
         model = run_model(parameters, run.folder / "model", conditions)
     except ModelError as error:
@@ -310,13 +325,15 @@ def measure(run, environ):
     # Check the model against the transistors
     code_error, code_case = model_fit.worst_difference(model, transistor, model_fit.CODE_CASES)
     band_error, band_case = model_fit.worst_difference(model, transistor, model_fit.BAND_CASES)
+    load_error, load_case = model_fit.worst_difference(model, transistor, model_fit.LOAD_CASES)
     small_signal = 10.0 ** (model["s21_db"] / 20.0)
     model_p1db = fit.compression_point([level for level, _ in model["compression"]],
                                        [10.0 ** (gain / 20.0) for _, gain in model["compression"]], small_signal)
     settle_error = model_fit.relative_error(model["settle_ns"], powered["extracted macro"]["settle_ns"])
-    print(f"model against the extracted macro: S21 worst at {code_case} by {code_error:.3f} dB, band edges "
-          f"worst at {band_case} by {band_error:.3f} dB, P1dB {model_p1db:.2f} against {p1db:.2f} dBm, settling "
-          f"{model['settle_ns']:.1f} against {powered['extracted macro']['settle_ns']:.1f} ns", flush=True)
+    print(f"model against the extracted macro: S21 worst at {code_case} by {code_error:.3f} dB, load codes "
+          f"worst at {load_case} by {load_error:.3f} dB, band edges worst at {band_case} by {band_error:.3f} dB, "
+          f"P1dB {model_p1db:.2f} against {p1db:.2f} dBm, settling {model['settle_ns']:.1f} against "
+          f"{powered['extracted macro']['settle_ns']:.1f} ns", flush=True)
 
     figures = {"trim_code": code, "sp_trim_code": sp_code,
                "a1": coefficients["a1"], "a3": coefficients["a3"], "a5": coefficients["a5"],
@@ -327,13 +344,14 @@ def measure(run, environ):
                "iip3_dbm": model["iip3_dbm"], "iip3_formula_dbm": formula, "model_tone_dbm": tone,
                "s21_sp_db": s21_sp, "s21_model_db": model["s21_db"],
                "s21_error_db": fit.s21_error_db(model["s21_db"], s21_sp),
-               "code_s21_error_db": code_error, "band_error_db": band_error,
+               "code_s21_error_db": code_error, "load_s21_error_db": load_error, "load_fit_miss_db": load_miss,
+               "band_error_db": band_error,
                "model_p1db_dbm": model_p1db, "p1db_error_db": abs(model_p1db - p1db),
                "settle_ns": powered["extracted macro"]["settle_ns"], "model_settle_ns": model["settle_ns"],
                "settle_error": settle_error,
                **{f"model_{name}": value for name, value in parameters.items()},
-               **{f"model_{name}": model[name] for name in model_fit.CODE_CASES + model_fit.BAND_CASES},
-               **{f"sp_{name}": transistor[name] for name in model_fit.CODE_CASES + model_fit.BAND_CASES}}
+               **{f"model_{name}": model[name] for name in CHECKED_CASES},
+               **{f"sp_{name}": transistor[name] for name in CHECKED_CASES}}
     write_results(run, results, staircase, figures)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures["cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)

@@ -11,6 +11,10 @@ RATIO_BASE = 0.80
 RATIO_STEP = 0.032
 CODES = range(16)
 
+# The current-trim mode runs at load code 12, where GAIN_REF is read
+LOAD_CODES = range(32)
+DEFAULT_LOAD_CODE = 12
+
 TONE_HZ = 2.44e9
 BAND_LOW_HZ = 2.0e9
 BAND_HIGH_HZ = 3.0e9
@@ -27,6 +31,10 @@ BAND_FIT_TOLERANCE_DB = 0.01
 
 CODE_CASES = ("code_0_s21_db", "code_7_s21_db", "code_15_s21_db", "iref_low_s21_db", "iref_high_s21_db")
 BAND_CASES = ("band_low_s21_db", "band_high_s21_db")
+LOAD_CASES = ("load_0_s21_db", "load_12_s21_db", "load_31_s21_db")
+
+# Schematic readings of S21 at the load codes, tone_db at the default code
+LOAD_READINGS = {0: "load_0_db", DEFAULT_LOAD_CODE: "tone_db", 31: "load_31_db"}
 
 
 class ModelFitError(Exception):
@@ -121,6 +129,52 @@ def band_fit(low_db, tone_db, high_db):
     return math.exp(solution.x[0]), math.exp(solution.x[1])
 
 
+# Load trim
+
+def load_db(code, step):
+    """S21 at a load code against the default code, in dB, when every unit adds step of the code-0 conductance."""
+    if code not in LOAD_CODES:
+        raise ModelFitError(f"load code {code!r} is not one of 0 to 31")
+    return 20.0 * math.log10((1.0 + step * DEFAULT_LOAD_CODE) / (1.0 + step * code))
+
+
+def load_readings(schematic):
+    missing = [name for name in LOAD_READINGS.values() if name not in schematic]
+    if missing:
+        raise ModelFitError(f"the schematic readings have no {', '.join(missing)}")
+    return {code: finite(f"S21 at load code {code}", schematic[name]) for code, name in LOAD_READINGS.items()}
+
+
+def load_step(readings):
+    """Conductance of one load unit over the code-0 load, and the law's largest miss in dB."""
+    for code in readings:
+        if code not in LOAD_CODES:
+            raise ModelFitError(f"load code {code!r} is not one of 0 to 31")
+    if DEFAULT_LOAD_CODE not in readings or len(readings) < 2:
+        raise ModelFitError(f"the load step needs S21 at load code {DEFAULT_LOAD_CODE} and at another code")
+    codes = sorted(readings)
+    values = [finite(f"S21 at load code {code}", readings[code]) for code in codes]
+    if any(later >= earlier for earlier, later in zip(values, values[1:])):
+        listed = ", ".join(f"{value:.3f} dB at {code}" for code, value in zip(codes, values))
+        raise ModelFitError(f"S21 does not fall with the load code ({listed})")
+
+    # Start from the end codes, then fit in dB about the default code, where GAIN_REF holds
+    lowest, highest = codes[0], codes[-1]
+    ratio = 10.0 ** ((readings[lowest] - readings[highest]) / 20.0)
+    if highest - ratio * lowest <= 0:
+        raise ModelFitError(f"S21 falls {readings[lowest] - readings[highest]:.3f} dB from load code {lowest} "
+                            f"to {highest}, more than any load step gives")
+    start = (ratio - 1.0) / (highest - ratio * lowest)
+
+    def residual(point):
+        step = math.exp(point[0])
+        return [load_db(code, step) - (readings[code] - readings[DEFAULT_LOAD_CODE])
+                for code in codes if code != DEFAULT_LOAD_CODE]
+
+    solution = least_squares(residual, [math.log(start)], xtol=1e-12, ftol=1e-12)
+    return math.exp(solution.x[0]), max(abs(value) for value in residual(solution.x))
+
+
 # Enable
 
 def enable_fit(half_s, settle_s):
@@ -166,6 +220,7 @@ def parameters(fit, schematic):
     high_current = schematic["code_15_current"]
     centre, quality = band_fit(schematic["band_low_db"], schematic["tone_db"], schematic["band_high_db"])
     delay, tau = enable_fit(schematic["half_ns"] * 1e-9, schematic["settle_ns"] * 1e-9)
+    step, _ = load_step(load_readings(schematic))
 
     # x is twice rfin, so a1 doubles and a3 grows eightfold
     return {"k_untrimmed": untrimmed_k({0: low_current, 15: high_current}, schematic["iref_scale"]),
@@ -177,5 +232,6 @@ def parameters(fit, schematic):
             "clip_v": clip_voltage(schematic["sink_current"]),
             "band_hz": centre,
             "band_q": quality,
+            "load_step": step,
             "enable_delay": delay,
             "enable_tau": tau}

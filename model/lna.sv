@@ -6,8 +6,10 @@
 // mixer input (50 ohm in parallel with 0.3 pF), and another load is not modelled. iref is the
 // current into the pin in amperes. The band of the tuned load acts ahead of the non-linearity,
 // so a blocker out of band is attenuated before it compresses the model, and the harmonics of
-// the follower's clip reach rfout unfiltered. Noise, the input match and the reverse path are
-// left out.
+// the follower's clip reach rfout unfiltered. The load code on ltrim0 to ltrim4 counts the
+// switched units across the load coil, and each unit adds LOAD_STEP of the code-0 load's
+// conductance. The code scales the gain only, and the band keeps BAND_Q at every code. Noise, the
+// input match and the reverse path are left out.
 module lna #(
   // Bias
   parameter real K_UNTRIMMED = 1.007,
@@ -22,6 +24,9 @@ module lna #(
   // Tuned load
   parameter real BAND_HZ = 2.44e9,
   parameter real BAND_Q = 2.0,
+
+  // Load trim, conductance of one unit over that of the code-0 load
+  parameter real LOAD_STEP = 0.0165,
 
   // Enable
   parameter real ENABLE_DELAY = 400e-9,
@@ -43,7 +48,13 @@ module lna #(
   input real vss,
 
   // Input stage's ground, taken to be at vss
-  input real vss_in
+  input real vss_in,
+
+  input logic ltrim0,
+  input logic ltrim1,
+  input logic ltrim2,
+  input logic ltrim3,
+  input logic ltrim4
 );
 
   timeunit 1s;
@@ -57,8 +68,12 @@ module lna #(
   localparam real REFERENCE_HZ = 2.44e9;
   localparam real SUPPLY_LEAST = 1.6;
 
+  // GAIN_REF holds at the load code of the current-trim mode
+  localparam real DEFAULT_LOAD_CODE = 12.0;
+
   real core_current = 0.0;
   real target_current = 0.0;
+  real load_scale = 0.0;
   real gain = 0.0;
   real core_a3 = 0.0;
   real enable_time = 0.0;
@@ -99,13 +114,13 @@ module lna #(
   // Enable and bias from the pins
   task automatic read_pins();
     bit unknown, powered, next;
-    real code;
+    real code, load_code;
 
     // The reduction form, because Icarus 13 reads $isunknown of a concatenation as unknown
-    unknown = (^{pd, trim3, trim2, trim1, trim0}) === 1'bx;
+    unknown = (^{pd, trim3, trim2, trim1, trim0, ltrim4, ltrim3, ltrim2, ltrim1, ltrim0}) === 1'bx;
     powered = vdd - vss >= SUPPLY_LEAST && vdd_core - vss >= SUPPLY_LEAST;
     if (unknown && !warned_unknown) begin
-      $warning("lna: pd or a trim bit is unknown, the model holds rfout at 0");
+      $warning("lna: pd, a trim bit or a load trim bit is unknown, the model holds rfout at 0");
       warned_unknown = 1'b1;
     end
     if (powered && (vdd - vss < 1.7 || vdd - vss > 1.9) && !warned_supply) begin
@@ -117,6 +132,10 @@ module lna #(
     code = 8.0 * trim3 + 4.0 * trim2 + 2.0 * trim1 + 1.0 * trim0;
     target_current = iref > 0.0 && !unknown ?
         K_UNTRIMMED * TARGET_CURRENT * (iref / NOMINAL_REFERENCE) * (RATIO_BASE + RATIO_STEP * code) : 0.0;
+
+    // Scale the gain by the load's conductance at the default code over that at the pins' code
+    load_code = 16.0 * ltrim4 + 8.0 * ltrim3 + 4.0 * ltrim2 + 2.0 * ltrim1 + 1.0 * ltrim0;
+    load_scale = (1.0 + LOAD_STEP * DEFAULT_LOAD_CODE) / (1.0 + LOAD_STEP * load_code);
 
     next = powered && !unknown && !pd;
     if (next && !enabled)
@@ -132,7 +151,7 @@ module lna #(
 
   initial read_pins();
 
-  always @(pd, trim0, trim1, trim2, trim3, iref, vdd_core, vdd, vss)
+  always @(pd, trim0, trim1, trim2, trim3, ltrim0, ltrim1, ltrim2, ltrim3, ltrim4, iref, vdd_core, vdd, vss)
     read_pins();
 
   always #(STEP) begin
@@ -147,10 +166,11 @@ module lna #(
         rising = 1'b0;
       end
 
-      // Follow the core current with the fitted gain law, and scale a3 with the gain
+      // Follow the core current with the fitted gain law and the load, and scale a3 with the gain
       // The follower's tanh adds -gain^3 / (3 CLIP_V^2) to the cubic term, so the core's own
       // term is the fitted A3 less that, and the sum stays the fitted A3.
-      gain = core_current > 0.0 ? GAIN_REF * (core_current / CURRENT_REF) ** GAIN_EXPONENT : 0.0;
+      gain = core_current > 0.0 ?
+          GAIN_REF * load_scale * (core_current / CURRENT_REF) ** GAIN_EXPONENT : 0.0;
       core_a3 = A3 * gain / GAIN_REF + gain * gain * gain / (3.0 * CLIP_V * CLIP_V);
     end
 

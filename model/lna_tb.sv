@@ -14,6 +14,7 @@ module lna_tb;
   parameter real CLIP_V = 0.365;
   parameter real BAND_HZ = 2.44e9;
   parameter real BAND_Q = 2.0;
+  parameter real LOAD_STEP = 0.0165;
   parameter real ENABLE_DELAY = 400e-9;
   parameter real ENABLE_TAU = 33e-9;
   parameter real STEP = 10e-12;
@@ -21,6 +22,7 @@ module lna_tb;
   // Conditions
   parameter int CODE = 6;
   parameter int HELD_CODE = CODE;
+  parameter int LOAD_CODE = 12;
   parameter real IREF_SCALE = 1.0;
   parameter real VDD = 1.8;
   parameter real TWO_TONE_DBM = -60.0;
@@ -38,6 +40,7 @@ module lna_tb;
   localparam real BAND_HIGH_HZ = 3.0e9;
   localparam real SMALL_TONE_DBM = -60.0;
   localparam real SETTLE_BAND = 0.02;
+  localparam int DEFAULT_LOAD_CODE = 12;
 
   // Windows: 1 us puts every two-tone product on a 1 MHz bin, 50 ns puts the single tones on
   // 20 MHz bins, and the record keeps a sample every 50 ps, above every product's Nyquist
@@ -62,6 +65,7 @@ module lna_tb;
   real vdd = 0.0;
   real vss = 0.0;
   logic [3:0] trim = 4'd0;
+  logic [4:0] load = 5'd0;
   logic pd = 1'b1;
 
   real samples [$];
@@ -70,9 +74,11 @@ module lna_tb;
 
   lna #(.K_UNTRIMMED(K_UNTRIMMED), .CURRENT_REF(CURRENT_REF), .GAIN_REF(GAIN_REF),
         .GAIN_EXPONENT(GAIN_EXPONENT), .A3(A3), .CLIP_V(CLIP_V), .BAND_HZ(BAND_HZ),
-        .BAND_Q(BAND_Q), .ENABLE_DELAY(ENABLE_DELAY), .ENABLE_TAU(ENABLE_TAU), .STEP(STEP))
+        .BAND_Q(BAND_Q), .LOAD_STEP(LOAD_STEP), .ENABLE_DELAY(ENABLE_DELAY), .ENABLE_TAU(ENABLE_TAU),
+        .STEP(STEP))
     dut (.rfin(rfin), .rfout(rfout), .iref(iref), .trim0(trim[0]), .trim1(trim[1]),
-         .trim2(trim[2]), .trim3(trim[3]), .pd(pd), .vdd_core(vdd_core), .vdd(vdd), .vss(vss), .vss_in(vss));
+         .trim2(trim[2]), .trim3(trim[3]), .pd(pd), .vdd_core(vdd_core), .vdd(vdd), .vss(vss), .vss_in(vss),
+         .ltrim0(load[0]), .ltrim1(load[1]), .ltrim2(load[2]), .ltrim3(load[3]), .ltrim4(load[4]));
 
   function automatic real magnitude(real value);
     return value < 0.0 ? -value : value;
@@ -104,8 +110,11 @@ module lna_tb;
     return K_UNTRIMMED * 4e-3 * scale * (0.80 + 0.032 * code);
   endfunction
 
-  function automatic real expected_gain(int code, real scale);
-    return GAIN_REF * (expected_current(code, scale) / CURRENT_REF) ** GAIN_EXPONENT;
+  // Each load unit adds LOAD_STEP of the code-0 conductance, and GAIN_REF holds at the default code
+  function automatic real expected_gain(int code, real scale, int load_code = LOAD_CODE);
+    real load_gain;
+    load_gain = (1.0 + LOAD_STEP * DEFAULT_LOAD_CODE) / (1.0 + LOAD_STEP * load_code);
+    return GAIN_REF * load_gain * (expected_current(code, scale) / CURRENT_REF) ** GAIN_EXPONENT;
   endfunction
 
   // Resonator magnitude against its value at the tone
@@ -125,8 +134,9 @@ module lna_tb;
     #(STEP * 1e12);
   endtask
 
-  task automatic set_conditions(int code, real scale);
+  task automatic set_conditions(int code, real scale, int load_code = LOAD_CODE);
     trim = code[3:0];
+    load = load_code[4:0];
     iref = 50e-6 * scale;
   endtask
 
@@ -217,15 +227,28 @@ module lna_tb;
     gain_db = db(bin_amplitude(hertz) / tone);
   endtask
 
-  task automatic check_case(string name, int code, real scale);
+  task automatic check_case(string name, int code, real scale, int load_code = LOAD_CODE);
     real gain_db;
-    set_conditions(code, scale);
+    set_conditions(code, scale, load_code);
     wait_current(code, scale);
     single_tone_gain(SMALL_TONE_DBM, TONE_HZ, gain_db);
     $display("%s = %.6f", name, gain_db);
-    if (magnitude(gain_db - db(expected_gain(code, scale))) > GAIN_TOLERANCE_DB)
-      fail($sformatf("%s is %.4f dB at code %0d and iref %.2f, the gain law gives %.4f dB",
-                     name, gain_db, code, scale, db(expected_gain(code, scale))));
+    if (magnitude(gain_db - db(expected_gain(code, scale, load_code))) > GAIN_TOLERANCE_DB)
+      fail($sformatf("%s is %.4f dB at code %0d, iref %.2f and load code %0d, the gain law gives %.4f dB",
+                     name, gain_db, code, scale, load_code, db(expected_gain(code, scale, load_code))));
+  endtask
+
+  // Put an unknown on one pin of the running model, which must hold rfout at 0
+  task automatic check_unknown(string pin, logic [3:0] trim_value, logic [4:0] load_value);
+    set_conditions(CODE, IREF_SCALE);
+    wait_current(CODE, IREF_SCALE);
+    trim = trim_value;
+    load = load_value;
+    drive(tone_amplitude(SMALL_TONE_DBM), TONE_HZ, 0.0, TONE_HZ, SINGLE_TONE_WINDOW);
+    peak = record_peak();
+    if (nonzero != 0 || dut.core_current != 0.0)
+      fail($sformatf("rfout is not 0 at %0d samples with %s unknown, peak %g V", nonzero, pin, peak));
+    set_conditions(CODE, IREF_SCALE);
   endtask
 
   real fall_time, last_outside, settle, expected_settle, final_current, tone;
@@ -239,17 +262,19 @@ module lna_tb;
     if (!(finite(K_UNTRIMMED) && K_UNTRIMMED > 0.0 && finite(CURRENT_REF) && CURRENT_REF > 0.0 &&
           finite(GAIN_REF) && GAIN_REF > 0.0 && finite(GAIN_EXPONENT) && finite(A3) && A3 != 0.0 &&
           finite(CLIP_V) && CLIP_V > 0.0 && finite(BAND_HZ) && BAND_HZ > 0.0 && finite(BAND_Q) &&
-          BAND_Q > 0.0 && finite(ENABLE_DELAY) && ENABLE_DELAY >= 0.0 && finite(ENABLE_TAU) &&
-          ENABLE_TAU > 0.0 && finite(STEP) && STEP > 0.0))
-      fail($sformatf("parameters k %g, current %g, gain %g, exponent %g, a3 %g, clip %g, band %g Hz Q %g, delay %g, tau %g, step %g",
+          BAND_Q > 0.0 && finite(LOAD_STEP) && LOAD_STEP > 0.0 && finite(ENABLE_DELAY) &&
+          ENABLE_DELAY >= 0.0 && finite(ENABLE_TAU) && ENABLE_TAU > 0.0 && finite(STEP) && STEP > 0.0))
+      fail($sformatf("parameters k %g, current %g, gain %g, exponent %g, a3 %g, clip %g, band %g Hz Q %g, load step %g, delay %g, tau %g, step %g",
                      K_UNTRIMMED, CURRENT_REF, GAIN_REF, GAIN_EXPONENT, A3, CLIP_V, BAND_HZ, BAND_Q,
-                     ENABLE_DELAY, ENABLE_TAU, STEP));
+                     LOAD_STEP, ENABLE_DELAY, ENABLE_TAU, STEP));
     if (!(DECIMATION >= 1 && magnitude(DECIMATION * STEP - RECORD_STEP) <= 1e-6 * RECORD_STEP))
       fail($sformatf("the step %g s does not divide the record step of 50 ps", STEP));
-    if (!(CODE >= 0 && CODE <= 15 && HELD_CODE >= 0 && HELD_CODE <= 15 && finite(IREF_SCALE) &&
-          IREF_SCALE > 0.0 && finite(TWO_TONE_DBM) && COMPRESSION_LAST_DBM > COMPRESSION_FIRST_DBM))
-      fail($sformatf("conditions code %0d, held code %0d, iref %g, two-tone %g dBm, compression %g to %g dBm",
-                     CODE, HELD_CODE, IREF_SCALE, TWO_TONE_DBM, COMPRESSION_FIRST_DBM, COMPRESSION_LAST_DBM));
+    if (!(CODE >= 0 && CODE <= 15 && HELD_CODE >= 0 && HELD_CODE <= 15 && LOAD_CODE >= 0 && LOAD_CODE <= 31 &&
+          finite(IREF_SCALE) && IREF_SCALE > 0.0 && finite(TWO_TONE_DBM) &&
+          COMPRESSION_LAST_DBM > COMPRESSION_FIRST_DBM))
+      fail($sformatf("conditions code %0d, held code %0d, load code %0d, iref %g, two-tone %g dBm, compression %g to %g dBm",
+                     CODE, HELD_CODE, LOAD_CODE, IREF_SCALE, TWO_TONE_DBM, COMPRESSION_FIRST_DBM,
+                     COMPRESSION_LAST_DBM));
 
     // Sample half a step away from the model's updates
     #(STEP * 0.5e12);
@@ -363,6 +388,11 @@ module lna_tb;
       fail($sformatf("the gain at %.2f dBm is %.4f dB, not 1 dB under %.4f dB", COMPRESSION_LAST_DBM,
                      top_gain_db, small_db));
 
+    // Load codes at the held code
+    check_case("load_0_s21_db", HELD_CODE, IREF_SCALE, 0);
+    check_case("load_12_s21_db", HELD_CODE, IREF_SCALE, 12);
+    check_case("load_31_s21_db", HELD_CODE, IREF_SCALE, 31);
+
     // Power down again, now from the running state
     pd = 1'b1;
     drive(tone_amplitude(SMALL_TONE_DBM), TONE_HZ, 0.0, TONE_HZ, SINGLE_TONE_WINDOW);
@@ -371,8 +401,13 @@ module lna_tb;
     if (nonzero != 0 || dut.core_current != 0.0)
       fail($sformatf("rfout is not 0 at %0d samples in power-down after running, peak %g V", nonzero, peak));
 
-    // Remove vdd_core from the running state
+    // Unknown trim and load trim bits
     pd = 1'b0;
+    check_unknown("trim1", {CODE[3:2], 1'bx, CODE[0]}, LOAD_CODE[4:0]);
+    check_unknown("ltrim2", CODE[3:0], {LOAD_CODE[4:3], 1'bx, LOAD_CODE[1:0]});
+    check_unknown("ltrim4", CODE[3:0], {1'bz, LOAD_CODE[3:0]});
+
+    // Remove vdd_core from the running state
     wait_current(CODE, IREF_SCALE);
     vdd_core = 0.0;
     drive(tone_amplitude(SMALL_TONE_DBM), TONE_HZ, 0.0, TONE_HZ, SINGLE_TONE_WINDOW);
@@ -390,6 +425,7 @@ module lna_tb;
     $display("clip_v = %.12g", CLIP_V);
     $display("band_hz = %.12g", BAND_HZ);
     $display("band_q = %.12g", BAND_Q);
+    $display("load_step = %.12g", LOAD_STEP);
     $display("enable_delay = %.12g", ENABLE_DELAY);
     $display("enable_tau = %.12g", ENABLE_TAU);
     $display("model check passed");

@@ -259,3 +259,39 @@ def test_trim_result_of_a_run():
     for garbled in ("trim_code = 16\ntrim_rejected = 0\n", "trim_code = 6\n", "trim_code = x\ntrim_rejected = 0\n"):
         with pytest.raises(linearity.TesterError):
             linearity.trim_code(garbled, "run")
+
+
+# Load codes in the decks
+
+def control_block(deck, name):
+    """The alterparam lines ahead of the sp run that prints name."""
+    lines = deck.splitlines()
+    end = lines.index(f"print {name}")
+    start = end
+    while not lines[start - 1].startswith(("print ", ".control")):
+        start -= 1
+    return [line for line in lines[start:end] if line.startswith("alterparam")]
+
+
+def deck_run(iref_scale):
+    return SimpleNamespace(header=Path("/corner/header.spice"), netlist=Path("/corner/netlist.spice"), vdd=1.8,
+                           iref_scale=iref_scale)
+
+
+@pytest.mark.parametrize("iref_scale", [1.0, 1.2])
+def test_extracted_macro_reads_the_load_codes_at_the_held_code(iref_scale):
+    deck = linearity.sp_deck(deck_run(iref_scale))
+    for load in (0, 12, 31):
+        print(f"load code {load} at iref {iref_scale}")
+        assert control_block(deck, f"load_{load}_sp_db") == [
+            "alterparam code=$&trim_best", f"alterparam iref_scale={iref_scale!r}", f"alterparam load_code={load}"]
+    assert deck.count("load_code=") == 3
+
+
+def test_schematic_reads_the_load_codes_at_the_trim_code(tmp_path):
+    deck = linearity.model_deck(deck_run(1.0), tmp_path / "cells.spice", 9)
+    for load in (0, 31):
+        assert control_block(deck, f"load_{load}_db") == ["alterparam code=9", f"alterparam load_code={load}"]
+    assert deck.count("load_code=") == 2
+    # The tone at the default load code comes before any alterparam
+    assert deck.index("print tone_db") < deck.index("alterparam")

@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "model" / "run_model.py"
 sys.path.insert(0, str(ROOT / "model"))
 
-from run_model import DEFAULTS, FIGURES, PARAMETERS, ModelError, parse_log, run_model  # noqa: E402
+from run_model import CONDITIONS, DEFAULTS, FIGURES, PARAMETERS, ModelError, parse_log, run_model  # noqa: E402
+
+DEFAULT_LOAD_CODE = 12
+LOAD_FIGURES = ("load_0_s21_db", "load_31_s21_db")
 
 
 def good_log():
@@ -29,9 +33,15 @@ def current(code, scale=1.0, parameters=DEFAULTS):
     return parameters["k_untrimmed"] * 4e-3 * scale * (0.80 + 0.032 * code)
 
 
-def gain_db(code, scale=1.0, parameters=DEFAULTS):
+def load_db(load_code, parameters=DEFAULTS):
+    step = parameters["load_step"]
+    return 20 * math.log10((1 + step * DEFAULT_LOAD_CODE) / (1 + step * load_code))
+
+
+def gain_db(code, scale=1.0, parameters=DEFAULTS, load_code=DEFAULT_LOAD_CODE):
     ratio = current(code, scale, parameters) / parameters["current_ref"]
-    return 20 * math.log10(parameters["gain_ref"] * ratio ** parameters["gain_exponent"])
+    return 20 * math.log10(parameters["gain_ref"] * ratio ** parameters["gain_exponent"]) + \
+        load_db(load_code, parameters)
 
 
 def formula_iip3(gain, a3):
@@ -75,6 +85,24 @@ def test_equation_helpers():
     assert current(6) == pytest.approx(3.99578e-3, rel=1e-5)
     assert formula_iip3(5.70, -177.0) == pytest.approx(-3.6716, abs=1e-4)
     assert settle_ns() == pytest.approx(529.097, abs=1e-3)
+    assert load_db(0) == pytest.approx(1.5691, abs=1e-4)
+    assert load_db(DEFAULT_LOAD_CODE) == 0.0
+    assert load_db(31) == pytest.approx(-2.0190, abs=1e-4)
+
+
+def test_default_load_code_agrees():
+    # The schematic benches, the model, its testbench and the fit must refer GAIN_REF to one load code
+    print("reading the default load code of the benches, the model and the fit")
+    sys.path.insert(0, str(ROOT))
+    from benches import model_fit
+    pins = (ROOT / "benches" / "lna_pins.inc").read_text()
+    model = (ROOT / "model" / "lna.sv").read_text()
+    testbench = (ROOT / "model" / "lna_tb.sv").read_text()
+    assert re.findall(r"(?m)^\.param load_code=(\S+)$", pins) == ["12"]
+    assert re.findall(r"localparam real DEFAULT_LOAD_CODE = (\S+);", model) == ["12.0"]
+    assert re.findall(r"localparam int DEFAULT_LOAD_CODE = (\S+);", testbench) == ["12"]
+    assert re.findall(r"parameter int LOAD_CODE = (\S+);", testbench) == ["12"]
+    assert CONDITIONS["load_code"] == model_fit.DEFAULT_LOAD_CODE == DEFAULT_LOAD_CODE
 
 
 def test_reference_figures(reference):
@@ -89,6 +117,8 @@ def test_reference_figures(reference):
         assert reference[f"code_{code}_s21_db"] == pytest.approx(gain_db(code), abs=0.01)
     assert reference["iref_low_s21_db"] == pytest.approx(gain_db(6, 0.8), abs=0.01)
     assert reference["iref_high_s21_db"] == pytest.approx(gain_db(6, 1.2), abs=0.01)
+    for load_code in (0, 12, 31):
+        assert reference[f"load_{load_code}_s21_db"] == pytest.approx(gain_db(6, load_code=load_code), abs=0.01)
 
 
 def test_reference_compresses_at_the_clip(reference):
@@ -117,29 +147,61 @@ def test_unequal_gain_in_both_orders(tmp_path):
         assert figures["code_15_s21_db"] == pytest.approx(gain_db(15, parameters=changed), abs=0.01)
 
 
+def test_default_load_code_holds_every_other_figure(reference, tmp_path):
+    # At the default load code the gain law must not depend on the load step at all
+    changed = {**DEFAULTS, "load_step": 0.05}
+    figures = measured(tmp_path, load_step=0.05)
+    for name in FIGURES:
+        if name not in LOAD_FIGURES:
+            assert figures[name] == reference[name], name
+    assert figures["compression"] == reference["compression"]
+    for load_code in (0, 31):
+        name = f"load_{load_code}_s21_db"
+        assert figures[name] == pytest.approx(gain_db(6, parameters=changed, load_code=load_code), abs=0.01)
+        assert abs(figures[name] - reference[name]) > 1.0
+
+
+def test_unequal_load_step_in_both_orders(tmp_path):
+    # Reuse one folder, so a stale image or log would show
+    for step in (0.03, 0.01):
+        changed = {**DEFAULTS, "load_step": step}
+        figures = measured(tmp_path, load_step=step)
+        for load_code in (0, 12, 31):
+            assert figures[f"load_{load_code}_s21_db"] == \
+                pytest.approx(gain_db(6, parameters=changed, load_code=load_code), abs=0.01)
+
+
 def test_conditions_and_enable(reference, tmp_path):
+    # Load code 5 sets ltrim0 and ltrim2, so swapped pin weights would show
     changes = {"enable_delay": 200e-9, "enable_tau": 66e-9}
-    figures = measured(tmp_path, {"code": 9, "held_code": 3, "iref_scale": 1.1}, **changes)
-    assert figures["s21_db"] == pytest.approx(gain_db(9, 1.1), abs=0.01)
-    assert figures["code_0_s21_db"] == pytest.approx(gain_db(0, 1.1), abs=0.01)
-    assert figures["iref_low_s21_db"] == pytest.approx(gain_db(3, 0.88), abs=0.01)
+    figures = measured(tmp_path, {"code": 9, "held_code": 3, "load_code": 5, "iref_scale": 1.1}, **changes)
+    assert figures["s21_db"] == pytest.approx(gain_db(9, 1.1, load_code=5), abs=0.01)
+    assert figures["code_0_s21_db"] == pytest.approx(gain_db(0, 1.1, load_code=5), abs=0.01)
+    assert figures["iref_low_s21_db"] == pytest.approx(gain_db(3, 0.88, load_code=5), abs=0.01)
+    assert figures["load_0_s21_db"] == pytest.approx(gain_db(3, 1.1, load_code=0), abs=0.01)
+    assert figures["load_31_s21_db"] == pytest.approx(gain_db(3, 1.1, load_code=31), abs=0.01)
     assert figures["settle_ns"] == pytest.approx(settle_ns({**DEFAULTS, **changes}), abs=0.03)
     assert figures["settle_ns"] - reference["settle_ns"] == pytest.approx(-200 + 33 * math.log(50), abs=0.05)
 
 
 # Rejected parameters
 
-@pytest.mark.parametrize("changes", [{"gain_ref": 0.0}, {"a3": 0.0}, {"clip_v": -0.3}, {"band_q": 0.0},
-                                     {"enable_tau": 0.0}, {"current_ref": -1e-3}])
-def test_testbench_rejects_parameters(changes, tmp_path):
+@pytest.mark.parametrize("changes, conditions", [({"gain_ref": 0.0}, None), ({"a3": 0.0}, None),
+                                                 ({"clip_v": -0.3}, None), ({"band_q": 0.0}, None),
+                                                 ({"enable_tau": 0.0}, None), ({"current_ref": -1e-3}, None),
+                                                 ({"load_step": 0.0}, None), ({"load_step": -0.0165}, None),
+                                                 ({}, {"load_code": 32}), ({}, {"load_code": -1})])
+def test_testbench_rejects_parameters(changes, conditions, tmp_path):
     with pytest.raises(ModelError, match="model check failed"):
-        run_model({**DEFAULTS, **changes}, tmp_path)
+        run_model({**DEFAULTS, **changes}, tmp_path, conditions)
     assert "model check failed" in (tmp_path / "model.log").read_text()
 
 
 @pytest.mark.parametrize("changes, conditions", [({"gain_ref": math.nan}, None), ({"a3": math.inf}, None),
                                                  ({"gain_ref": "5.7x"}, None), ({"gain": 5.7}, None),
-                                                 ({}, {"code": 6.5}), ({}, {"corner": "tt"})])
+                                                 ({"load_step": math.nan}, None), ({"load_step": "16m"}, None),
+                                                 ({}, {"code": 6.5}), ({}, {"load_code": 12.5}),
+                                                 ({}, {"load_code": "12"}), ({}, {"corner": "tt"})])
 def test_unusable_values(changes, conditions, tmp_path):
     with pytest.raises(ModelError, match="not|unknown"):
         run_model({**DEFAULTS, **changes}, tmp_path, conditions)
@@ -150,7 +212,7 @@ def test_unusable_values(changes, conditions, tmp_path):
 @pytest.mark.parametrize("old, new", [
     ("core_a3 = A3 * gain / GAIN_REF +", "core_a3 = -A3 * gain / GAIN_REF +"),
     ("gain * gain * gain / (3.0 * CLIP_V * CLIP_V)", "gain * gain * gain / (6.0 * CLIP_V * CLIP_V)"),
-    ("gain = core_current > 0.0 ? GAIN_REF *", "gain = core_current > 0.0 ? 2.0 * GAIN_REF *"),
+    ("GAIN_REF * load_scale * (core_current", "2.0 * GAIN_REF * load_scale * (core_current"),
     ("localparam real RATIO_STEP = 0.032;", "localparam real RATIO_STEP = 0.064;"),
     ("$realtime - enable_time >= ENABLE_DELAY", "$realtime - enable_time >= 0.0"),
     ("next = powered && !unknown && !pd;", "next = powered && !unknown;"),
@@ -160,6 +222,28 @@ def test_unusable_values(changes, conditions, tmp_path):
 def test_testbench_catches_faulty_model(old, new, tmp_path):
     with pytest.raises(ModelError, match="model check failed") as error:
         run_model(DEFAULTS, tmp_path, model=faulty_model(tmp_path, old, new))
+    print(new, "->", error.value)
+
+
+# Load code 22 sets ltrim1, ltrim2 and ltrim4, so a swap of the ltrim0 and ltrim4 weights shows
+LOAD_LAW = "(1.0 + LOAD_STEP * DEFAULT_LOAD_CODE) / (1.0 + LOAD_STEP * load_code)"
+
+
+@pytest.mark.parametrize("old, new", [
+    (LOAD_LAW, "(1.0 + 2.0 * LOAD_STEP * DEFAULT_LOAD_CODE) / (1.0 + 2.0 * LOAD_STEP * load_code)"),
+    (LOAD_LAW, "(1.0 - LOAD_STEP * DEFAULT_LOAD_CODE) / (1.0 - LOAD_STEP * load_code)"),
+    (LOAD_LAW, "(1.0 + LOAD_STEP * load_code) / (1.0 + LOAD_STEP * DEFAULT_LOAD_CODE)"),
+    ("localparam real DEFAULT_LOAD_CODE = 12.0;", "localparam real DEFAULT_LOAD_CODE = 0.0;"),
+    ("load_code = 16.0 * ltrim4 + 8.0 * ltrim3 + 4.0 * ltrim2 + 2.0 * ltrim1 + 1.0 * ltrim0;",
+     "load_code = 1.0 * ltrim4 + 8.0 * ltrim3 + 4.0 * ltrim2 + 2.0 * ltrim1 + 16.0 * ltrim0;"),
+    ("GAIN_REF * load_scale * (core_current", "GAIN_REF * (core_current"),
+    ("trim0, ltrim4, ltrim3, ltrim2, ltrim1, ltrim0}", "trim0}"),
+    ("trim0, ltrim4, ltrim3,", "trim0, ltrim3,"),
+    ("ltrim0, ltrim1, ltrim2, ltrim3, ltrim4, iref", "iref"),
+])
+def test_testbench_catches_faulty_load_trim(old, new, tmp_path):
+    with pytest.raises(ModelError, match="model check failed") as error:
+        run_model(DEFAULTS, tmp_path, {"load_code": 22}, model=faulty_model(tmp_path, old, new))
     print(new, "->", error.value)
 
 
@@ -194,6 +278,8 @@ def test_parameters_must_reach_testbench(tmp_path):
     assert run_model(DEFAULTS, tmp_path, vvp=str(simulator))["s21_db"] == 3.5
     with pytest.raises(ModelError, match="gain_ref = 5.7"):
         run_model({**DEFAULTS, "gain_ref": 11.4}, tmp_path, vvp=str(simulator))
+    with pytest.raises(ModelError, match="load_step = 0.0165"):
+        run_model({**DEFAULTS, "load_step": 0.033}, tmp_path, vvp=str(simulator))
 
 
 # Log parser
@@ -207,6 +293,9 @@ def test_parser_reads_good_log():
 
 @pytest.mark.parametrize("garble, message", [
     (lambda text: text.replace("s21_db = 3.5\n", ""), "no s21_db"),
+    (lambda text: text.replace("load_31_s21_db = 15.5\n", ""), "no load_31_s21_db"),
+    (lambda text: text.replace("load_0_s21_db = 13.5", "load_0_s21_db = 13.5x"), "13.5x"),
+    (lambda text: text.replace("load_step = 0.0165\n", ""), "no load_step"),
     (lambda text: text.replace("pd_peak_v = 0.5\n", "pd_peak_v = 0.5\npd_peak_v = 0.5\n"), "second time"),
     (lambda text: text.replace("iip3_dbm = 4.5", "iip3_dbm = nan"), "iip3_dbm = nan"),
     (lambda text: text.replace("settle_ns = 2.5", "settle_ns = 1.2.3"), "1.2.3"),
@@ -229,13 +318,14 @@ def test_command_prints_figures(tmp_path):
     parameters = tmp_path / "parameters.json"
     parameters.write_text(json.dumps({"gain_ref": 8.0, "a3": -250.0}))
     done = subprocess.run([sys.executable, str(SCRIPT), "--folder", str(tmp_path / "run"), "--parameters",
-                           str(parameters), "--code", "15"], capture_output=True, text=True)
+                           str(parameters), "--code", "15", "--load-code", "31"], capture_output=True, text=True)
     print(done.stdout, done.stderr)
     assert done.returncode == 0
     lines = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert list(lines) == list(FIGURES)
     changed = {**DEFAULTS, "gain_ref": 8.0}
-    assert float(lines["s21_db"]) == pytest.approx(gain_db(15, parameters=changed), abs=0.01)
+    assert float(lines["s21_db"]) == pytest.approx(gain_db(15, parameters=changed, load_code=31), abs=0.01)
+    assert float(lines["load_12_s21_db"]) == pytest.approx(gain_db(6, parameters=changed), abs=0.01)
     assert done.stdout.count("\ncompression ") == 15
 
 
@@ -249,8 +339,10 @@ def test_command_fails_on_zero_a3(tmp_path):
     assert "model check failed" in done.stderr
 
 
-def test_command_fails_on_garbled_code(tmp_path):
-    done = subprocess.run([sys.executable, str(SCRIPT), "--folder", str(tmp_path / "run"), "--code", "6x"],
+@pytest.mark.parametrize("option, value", [("--code", "6x"), ("--load-code", "12x"), ("--load-code", "-3")])
+def test_command_fails_on_garbled_code(option, value, tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), "--folder", str(tmp_path / "run"), option, value],
                           capture_output=True, text=True)
+    print(done.stdout, done.stderr)
     assert done.returncode == 1
     assert "whole number" in done.stderr

@@ -115,6 +115,87 @@ def test_band_fit_rejects(low, tone, high, message):
         model_fit.band_fit(low, tone, high)
 
 
+# Load trim
+
+def law_readings(step, default_db=15.3, codes=(0, 12, 31)):
+    return {code: default_db + model_fit.load_db(code, step) for code in codes}
+
+
+def test_load_db_known_answers():
+    # 0.0165 of the code-0 conductance a unit: 1.198 against 1 at code 0 and 1.5115 at code 31
+    assert model_fit.load_db(12, 0.0165) == 0.0
+    assert model_fit.load_db(0, 0.0165) == pytest.approx(1.5691, abs=1e-4)
+    assert model_fit.load_db(31, 0.0165) == pytest.approx(-2.0190, abs=1e-4)
+
+
+@pytest.mark.parametrize("step", [0.0165, 0.033, 0.005])
+def test_load_step_recovers_the_law(step):
+    fitted, miss = model_fit.load_step(law_readings(step))
+    print(f"step {step}: fitted {fitted:.6g}, miss {miss:.2e} dB")
+    assert fitted == pytest.approx(step, rel=1e-6)
+    assert miss < 1e-6
+
+
+def test_load_step_in_both_orders():
+    readings = {0: 16.80, 12: 15.30, 31: 13.35}
+    forward = model_fit.load_step(readings)
+    backward = model_fit.load_step(dict(reversed(readings.items())))
+    assert forward == pytest.approx(backward, rel=1e-9)
+
+
+def test_load_step_of_two_readings_meets_them():
+    fitted, miss = model_fit.load_step(law_readings(0.02, codes=(12, 31)))
+    assert fitted == pytest.approx(0.02, rel=1e-6)
+    assert miss < 1e-6
+
+
+def test_load_step_of_the_extracted_macro():
+    # S21 of the extracted macro at tt with ideal-wired units: the law meets it within 0.02 dB
+    fitted, miss = model_fit.load_step({0: 16.86, 12: 15.30, 31: 13.27})
+    print(f"tt: step {fitted:.5f}, miss {miss:.3f} dB")
+    assert fitted == pytest.approx(0.01651, abs=1e-4)
+    assert miss < 0.02
+
+
+def test_load_step_splits_an_uneven_miss():
+    # A flatter top end pulls the step down, and the miss is shared between the two ends
+    fitted, miss = model_fit.load_step({0: 16.87, 12: 15.30, 31: 13.40})
+    exact, _ = model_fit.load_step({0: 16.87, 12: 15.30})
+    assert fitted < exact
+    assert 0.0 < miss < 0.1
+
+
+@pytest.mark.parametrize("readings, message", [
+    ({0: 14.0, 12: 15.3, 31: 16.0}, "does not fall"),
+    ({0: 16.8, 12: 15.3, 31: 15.3}, "does not fall"),
+    ({0: 16.8, 12: 15.3, 31: 15.5}, "does not fall"),
+    ({0: 16.8, 31: 13.3}, "load code 12"),
+    ({12: 15.3}, "another code"),
+    ({0: 16.8, 12: 15.3, 32: 13.3}, "load code 32"),
+    ({12: 35.3, 31: 13.3}, "more than any load step"),
+    ({0: math.nan, 12: 15.3, 31: 13.3}, "not finite"),
+    ({0: "16.8 dB", 12: 15.3, 31: 13.3}, "not a number"),
+])
+def test_load_step_rejects(readings, message):
+    with pytest.raises(ModelFitError, match=message):
+        model_fit.load_step(readings)
+
+
+def test_load_readings_from_the_schematic():
+    schematic = {"load_0_db": 16.8, "tone_db": 15.3, "load_31_db": 13.3, "code_0_db": 14.5}
+    assert model_fit.load_readings(schematic) == {0: 16.8, 12: 15.3, 31: 13.3}
+
+
+@pytest.mark.parametrize("schematic, message", [
+    ({"tone_db": 15.3, "load_31_db": 13.3}, "no load_0_db"),
+    ({"load_0_db": 16.8, "load_31_db": 13.3}, "no tone_db"),
+    ({"load_0_db": 16.8, "tone_db": 15.3, "load_31_db": None}, "not a number"),
+])
+def test_load_readings_reject(schematic, message):
+    with pytest.raises(ModelFitError, match=message):
+        model_fit.load_readings(schematic)
+
+
 # Enable
 
 def test_enable_fit_known_answer():
@@ -148,6 +229,17 @@ def test_worst_difference_in_both_orders():
         pytest.approx((0.6, "first"))
 
 
+def test_worst_difference_of_the_load_codes_in_both_orders():
+    model = {"load_0_s21_db": 16.70, "load_12_s21_db": 15.13, "load_31_s21_db": 13.11}
+    first = {"load_0_s21_db": 16.20, "load_12_s21_db": 15.23, "load_31_s21_db": 13.21}
+    last = {"load_0_s21_db": 16.80, "load_12_s21_db": 15.03, "load_31_s21_db": 13.61}
+    assert model_fit.worst_difference(model, first, model_fit.LOAD_CASES) == pytest.approx((0.5, "load_0_s21_db"))
+    assert model_fit.worst_difference(model, last, model_fit.LOAD_CASES) == pytest.approx((0.5, "load_31_s21_db"))
+    missing = {name: first[name] for name in ("load_0_s21_db", "load_31_s21_db")}
+    with pytest.raises(ModelFitError, match="load_12_s21_db is missing from the transistor"):
+        model_fit.worst_difference(model, missing, model_fit.LOAD_CASES)
+
+
 def test_worst_difference_counts_either_sign():
     assert model_fit.worst_difference({"case": 14.0}, {"case": 14.7}, ("case",))[0] == pytest.approx(0.7)
     assert model_fit.worst_difference({"case": 14.7}, {"case": 14.0}, ("case",))[0] == pytest.approx(0.7)
@@ -172,15 +264,19 @@ def test_relative_error():
 
 # Parameters referred to rfin
 
-def test_parameters_refer_the_fit_to_rfin():
-    readings = {"current": 3.98e-3, "sink_current": 7.5e-3, "iref_scale": 1.0,
+def schematic_readings():
+    return {"current": 3.98e-3, "sink_current": 7.5e-3, "iref_scale": 1.0,
                 "code_0_current": 1.01 * 4e-3 * 0.80, "code_0_db": 14.5,
                 "code_15_current": 1.01 * 4e-3 * 1.28, "code_15_db": 16.0,
                 "band_low_db": 15.0 + model_fit.resonator_db(2.0e9, 2.44e9, 2.0),
                 "tone_db": 15.0,
                 "band_high_db": 15.0 + model_fit.resonator_db(3.0e9, 2.44e9, 2.0),
-                "half_ns": 400 + 33 * math.log(2), "settle_ns": 400 + 33 * math.log(50)}
-    parameters = model_fit.parameters({"a1": 2.85, "a3": -22.0}, readings)
+                "half_ns": 400 + 33 * math.log(2), "settle_ns": 400 + 33 * math.log(50),
+                "load_0_db": 15.0 + model_fit.load_db(0, 0.02), "load_31_db": 15.0 + model_fit.load_db(31, 0.02)}
+
+
+def test_parameters_refer_the_fit_to_rfin():
+    parameters = model_fit.parameters({"a1": 2.85, "a3": -22.0}, schematic_readings())
     assert parameters["gain_ref"] == pytest.approx(5.70)
     assert parameters["a3"] == pytest.approx(-176.0)
     assert parameters["k_untrimmed"] == pytest.approx(1.01)
@@ -190,3 +286,20 @@ def test_parameters_refer_the_fit_to_rfin():
     assert parameters["band_q"] == pytest.approx(2.0, rel=1e-6)
     assert parameters["enable_delay"] == pytest.approx(400e-9)
     assert parameters["enable_tau"] == pytest.approx(33e-9)
+    assert parameters["load_step"] == pytest.approx(0.02, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, value, message", [("load_31_db", None, "not a number"),
+                                                  ("load_0_db", 14.0, "does not fall")])
+def test_parameters_reject_load_readings(name, value, message):
+    readings = schematic_readings()
+    readings[name] = value
+    with pytest.raises(ModelFitError, match=message):
+        model_fit.parameters({"a1": 2.85, "a3": -22.0}, readings)
+
+
+def test_parameters_need_load_readings():
+    readings = schematic_readings()
+    del readings["load_31_db"]
+    with pytest.raises(ModelFitError, match="no load_31_db"):
+        model_fit.parameters({"a1": 2.85, "a3": -22.0}, readings)

@@ -17,4 +17,6 @@ Fix
 ---
 
 The model tests the reduction form, (^{pd, trim3, trim2, trim1, trim0}) === 1'bx, which is true
-exactly when a bit is unknown. A faulty model that ignores pd is caught by the testbench.
+exactly when a bit is unknown. A faulty model that ignores pd is caught by the testbench. The load
+trim bits ltrim0 to ltrim4 were later added to the same reduction, and the testbench puts an
+unknown on trim1, ltrim2 and ltrim4 of the running model in turn.
