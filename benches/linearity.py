@@ -41,7 +41,7 @@ CODE_CASES = {"code_0": 0, "code_7": 7, "code_15": 15}
 IREF_CASES = {"iref_low": 0.8, "iref_high": 1.2}
 
 # Load codes on the extracted macro at the held code, and on the schematic at the trim code
-LOAD_CASES = {"load_0": 0, "load_12": 12, "load_31": 31}
+LOAD_CASES = {"load_0": 0, "load_15": 15, "load_31": 31}
 SCHEMATIC_LOAD_CASES = {"load_0": 0, "load_31": 31}
 
 CHECKED_CASES = model_fit.CODE_CASES + model_fit.BAND_CASES + model_fit.LOAD_CASES

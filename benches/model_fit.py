@@ -11,9 +11,9 @@ RATIO_BASE = 0.80
 RATIO_STEP = 0.032
 CODES = range(16)
 
-# The current-trim mode runs at load code 12, where GAIN_REF is read
+# The current-trim mode runs at load code 15, where GAIN_REF is read
 LOAD_CODES = range(32)
-DEFAULT_LOAD_CODE = 12
+DEFAULT_LOAD_CODE = 15
 
 TONE_HZ = 2.44e9
 BAND_LOW_HZ = 2.0e9
@@ -31,7 +31,7 @@ BAND_FIT_TOLERANCE_DB = 0.01
 
 CODE_CASES = ("code_0_s21_db", "code_7_s21_db", "code_15_s21_db", "iref_low_s21_db", "iref_high_s21_db")
 BAND_CASES = ("band_low_s21_db", "band_high_s21_db")
-LOAD_CASES = ("load_0_s21_db", "load_12_s21_db", "load_31_s21_db")
+LOAD_CASES = ("load_0_s21_db", "load_15_s21_db", "load_31_s21_db")
 
 # Schematic readings of S21 at the load codes, tone_db at the default code
 LOAD_READINGS = {0: "load_0_db", DEFAULT_LOAD_CODE: "tone_db", 31: "load_31_db"}

@@ -26,7 +26,7 @@ module lna #(
   parameter real BAND_Q = 2.0,
 
   // Load trim, conductance of one unit over that of the code-0 load
-  parameter real LOAD_STEP = 0.0165,
+  parameter real LOAD_STEP = 0.0157,
 
   // Enable
   parameter real ENABLE_DELAY = 400e-9,
@@ -69,7 +69,7 @@ module lna #(
   localparam real SUPPLY_LEAST = 1.6;
 
   // GAIN_REF holds at the load code of the current-trim mode
-  localparam real DEFAULT_LOAD_CODE = 12.0;
+  localparam real DEFAULT_LOAD_CODE = 15.0;
 
   real core_current = 0.0;
   real target_current = 0.0;

@@ -14,7 +14,7 @@ module lna_tb;
   parameter real CLIP_V = 0.365;
   parameter real BAND_HZ = 2.44e9;
   parameter real BAND_Q = 2.0;
-  parameter real LOAD_STEP = 0.0165;
+  parameter real LOAD_STEP = 0.0157;
   parameter real ENABLE_DELAY = 400e-9;
   parameter real ENABLE_TAU = 33e-9;
   parameter real STEP = 10e-12;
@@ -22,7 +22,7 @@ module lna_tb;
   // Conditions
   parameter int CODE = 6;
   parameter int HELD_CODE = CODE;
-  parameter int LOAD_CODE = 12;
+  parameter int LOAD_CODE = 15;
   parameter real IREF_SCALE = 1.0;
   parameter real VDD = 1.8;
   parameter real TWO_TONE_DBM = -60.0;
@@ -40,7 +40,7 @@ module lna_tb;
   localparam real BAND_HIGH_HZ = 3.0e9;
   localparam real SMALL_TONE_DBM = -60.0;
   localparam real SETTLE_BAND = 0.02;
-  localparam int DEFAULT_LOAD_CODE = 12;
+  localparam int DEFAULT_LOAD_CODE = 15;
 
   // Windows: 1 us puts every two-tone product on a 1 MHz bin, 50 ns puts the single tones on
   // 20 MHz bins, and the record keeps a sample every 50 ps, above every product's Nyquist
@@ -390,7 +390,7 @@ module lna_tb;
 
     // Load codes at the held code
     check_case("load_0_s21_db", HELD_CODE, IREF_SCALE, 0);
-    check_case("load_12_s21_db", HELD_CODE, IREF_SCALE, 12);
+    check_case("load_15_s21_db", HELD_CODE, IREF_SCALE, 15);
     check_case("load_31_s21_db", HELD_CODE, IREF_SCALE, 31);
 
     // Power down again, now from the running state

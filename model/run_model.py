@@ -19,16 +19,16 @@ TOP = "lna_tb"
 PARAMETERS = ("k_untrimmed", "current_ref", "gain_ref", "gain_exponent", "a3", "clip_v", "band_hz", "band_q",
               "load_step", "enable_delay", "enable_tau")
 DEFAULTS = {"k_untrimmed": 1.007, "current_ref": 3.98e-3, "gain_ref": 5.70, "gain_exponent": 0.37, "a3": -177.0,
-            "clip_v": 0.365, "band_hz": 2.44e9, "band_q": 2.0, "load_step": 0.0165, "enable_delay": 400e-9,
+            "clip_v": 0.365, "band_hz": 2.44e9, "band_q": 2.0, "load_step": 0.0157, "enable_delay": 400e-9,
             "enable_tau": 33e-9}
 
 # Conditions of the run, integers first
-CONDITIONS = {"code": 6, "held_code": 6, "load_code": 12, "iref_scale": 1.0, "vdd": 1.8, "two_tone_dbm": -60.0}
+CONDITIONS = {"code": 6, "held_code": 6, "load_code": 15, "iref_scale": 1.0, "vdd": 1.8, "two_tone_dbm": -60.0}
 INTEGERS = ("code", "held_code", "load_code")
 
 FIGURES = ("pd_peak_v", "unpowered_peak_v", "settle_ns", "s21_db", "iip3_dbm", "im3_sign",
            "band_low_s21_db", "band_high_s21_db", "code_0_s21_db", "code_7_s21_db", "code_15_s21_db",
-           "iref_low_s21_db", "iref_high_s21_db", "load_0_s21_db", "load_12_s21_db", "load_31_s21_db")
+           "iref_low_s21_db", "iref_high_s21_db", "load_0_s21_db", "load_15_s21_db", "load_31_s21_db")
 
 # The testbench prints the parameters with 12 significant digits
 ECHO_TOLERANCE = 1e-9

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from run_model import CONDITIONS, DEFAULTS, FIGURES, PARAMETERS, ModelError, parse_log, run_model  # noqa: E402
 
-DEFAULT_LOAD_CODE = 12
+DEFAULT_LOAD_CODE = 15
 LOAD_FIGURES = ("load_0_s21_db", "load_31_s21_db")
 
 
@@ -85,9 +85,9 @@ def test_equation_helpers():
     assert current(6) == pytest.approx(3.99578e-3, rel=1e-5)
     assert formula_iip3(5.70, -177.0) == pytest.approx(-3.6716, abs=1e-4)
     assert settle_ns() == pytest.approx(529.097, abs=1e-3)
-    assert load_db(0) == pytest.approx(1.5691, abs=1e-4)
+    assert load_db(0) == pytest.approx(1.8369, abs=1e-4)
     assert load_db(DEFAULT_LOAD_CODE) == 0.0
-    assert load_db(31) == pytest.approx(-2.0190, abs=1e-4)
+    assert load_db(31) == pytest.approx(-1.6076, abs=1e-4)
 
 
 def test_default_load_code_agrees():
@@ -98,10 +98,10 @@ def test_default_load_code_agrees():
     pins = (ROOT / "benches" / "lna_pins.inc").read_text()
     model = (ROOT / "model" / "lna.sv").read_text()
     testbench = (ROOT / "model" / "lna_tb.sv").read_text()
-    assert re.findall(r"(?m)^\.param load_code=(\S+)$", pins) == ["12"]
-    assert re.findall(r"localparam real DEFAULT_LOAD_CODE = (\S+);", model) == ["12.0"]
-    assert re.findall(r"localparam int DEFAULT_LOAD_CODE = (\S+);", testbench) == ["12"]
-    assert re.findall(r"parameter int LOAD_CODE = (\S+);", testbench) == ["12"]
+    assert re.findall(r"(?m)^\.param load_code=(\S+)$", pins) == ["15"]
+    assert re.findall(r"localparam real DEFAULT_LOAD_CODE = (\S+);", model) == ["15.0"]
+    assert re.findall(r"localparam int DEFAULT_LOAD_CODE = (\S+);", testbench) == ["15"]
+    assert re.findall(r"parameter int LOAD_CODE = (\S+);", testbench) == ["15"]
     assert CONDITIONS["load_code"] == model_fit.DEFAULT_LOAD_CODE == DEFAULT_LOAD_CODE
 
 
@@ -117,7 +117,7 @@ def test_reference_figures(reference):
         assert reference[f"code_{code}_s21_db"] == pytest.approx(gain_db(code), abs=0.01)
     assert reference["iref_low_s21_db"] == pytest.approx(gain_db(6, 0.8), abs=0.01)
     assert reference["iref_high_s21_db"] == pytest.approx(gain_db(6, 1.2), abs=0.01)
-    for load_code in (0, 12, 31):
+    for load_code in (0, 15, 31):
         assert reference[f"load_{load_code}_s21_db"] == pytest.approx(gain_db(6, load_code=load_code), abs=0.01)
 
 
@@ -166,7 +166,7 @@ def test_unequal_load_step_in_both_orders(tmp_path):
     for step in (0.03, 0.01):
         changed = {**DEFAULTS, "load_step": step}
         figures = measured(tmp_path, load_step=step)
-        for load_code in (0, 12, 31):
+        for load_code in (0, 15, 31):
             assert figures[f"load_{load_code}_s21_db"] == \
                 pytest.approx(gain_db(6, parameters=changed, load_code=load_code), abs=0.01)
 
@@ -189,7 +189,7 @@ def test_conditions_and_enable(reference, tmp_path):
 @pytest.mark.parametrize("changes, conditions", [({"gain_ref": 0.0}, None), ({"a3": 0.0}, None),
                                                  ({"clip_v": -0.3}, None), ({"band_q": 0.0}, None),
                                                  ({"enable_tau": 0.0}, None), ({"current_ref": -1e-3}, None),
-                                                 ({"load_step": 0.0}, None), ({"load_step": -0.0165}, None),
+                                                 ({"load_step": 0.0}, None), ({"load_step": -0.0157}, None),
                                                  ({}, {"load_code": 32}), ({}, {"load_code": -1})])
 def test_testbench_rejects_parameters(changes, conditions, tmp_path):
     with pytest.raises(ModelError, match="model check failed"):
@@ -200,8 +200,8 @@ def test_testbench_rejects_parameters(changes, conditions, tmp_path):
 @pytest.mark.parametrize("changes, conditions", [({"gain_ref": math.nan}, None), ({"a3": math.inf}, None),
                                                  ({"gain_ref": "5.7x"}, None), ({"gain": 5.7}, None),
                                                  ({"load_step": math.nan}, None), ({"load_step": "16m"}, None),
-                                                 ({}, {"code": 6.5}), ({}, {"load_code": 12.5}),
-                                                 ({}, {"load_code": "12"}), ({}, {"corner": "tt"})])
+                                                 ({}, {"code": 6.5}), ({}, {"load_code": 15.5}),
+                                                 ({}, {"load_code": "15"}), ({}, {"corner": "tt"})])
 def test_unusable_values(changes, conditions, tmp_path):
     with pytest.raises(ModelError, match="not|unknown"):
         run_model({**DEFAULTS, **changes}, tmp_path, conditions)
@@ -233,7 +233,7 @@ LOAD_LAW = "(1.0 + LOAD_STEP * DEFAULT_LOAD_CODE) / (1.0 + LOAD_STEP * load_code
     (LOAD_LAW, "(1.0 + 2.0 * LOAD_STEP * DEFAULT_LOAD_CODE) / (1.0 + 2.0 * LOAD_STEP * load_code)"),
     (LOAD_LAW, "(1.0 - LOAD_STEP * DEFAULT_LOAD_CODE) / (1.0 - LOAD_STEP * load_code)"),
     (LOAD_LAW, "(1.0 + LOAD_STEP * load_code) / (1.0 + LOAD_STEP * DEFAULT_LOAD_CODE)"),
-    ("localparam real DEFAULT_LOAD_CODE = 12.0;", "localparam real DEFAULT_LOAD_CODE = 0.0;"),
+    ("localparam real DEFAULT_LOAD_CODE = 15.0;", "localparam real DEFAULT_LOAD_CODE = 0.0;"),
     ("load_code = 16.0 * ltrim4 + 8.0 * ltrim3 + 4.0 * ltrim2 + 2.0 * ltrim1 + 1.0 * ltrim0;",
      "load_code = 1.0 * ltrim4 + 8.0 * ltrim3 + 4.0 * ltrim2 + 2.0 * ltrim1 + 16.0 * ltrim0;"),
     ("GAIN_REF * load_scale * (core_current", "GAIN_REF * (core_current"),
@@ -278,7 +278,7 @@ def test_parameters_must_reach_testbench(tmp_path):
     assert run_model(DEFAULTS, tmp_path, vvp=str(simulator))["s21_db"] == 3.5
     with pytest.raises(ModelError, match="gain_ref = 5.7"):
         run_model({**DEFAULTS, "gain_ref": 11.4}, tmp_path, vvp=str(simulator))
-    with pytest.raises(ModelError, match="load_step = 0.0165"):
+    with pytest.raises(ModelError, match="load_step = 0.0157"):
         run_model({**DEFAULTS, "load_step": 0.033}, tmp_path, vvp=str(simulator))
 
 
@@ -295,7 +295,7 @@ def test_parser_reads_good_log():
     (lambda text: text.replace("s21_db = 3.5\n", ""), "no s21_db"),
     (lambda text: text.replace("load_31_s21_db = 15.5\n", ""), "no load_31_s21_db"),
     (lambda text: text.replace("load_0_s21_db = 13.5", "load_0_s21_db = 13.5x"), "13.5x"),
-    (lambda text: text.replace("load_step = 0.0165\n", ""), "no load_step"),
+    (lambda text: text.replace("load_step = 0.0157\n", ""), "no load_step"),
     (lambda text: text.replace("pd_peak_v = 0.5\n", "pd_peak_v = 0.5\npd_peak_v = 0.5\n"), "second time"),
     (lambda text: text.replace("iip3_dbm = 4.5", "iip3_dbm = nan"), "iip3_dbm = nan"),
     (lambda text: text.replace("settle_ns = 2.5", "settle_ns = 1.2.3"), "1.2.3"),
@@ -325,7 +325,7 @@ def test_command_prints_figures(tmp_path):
     assert list(lines) == list(FIGURES)
     changed = {**DEFAULTS, "gain_ref": 8.0}
     assert float(lines["s21_db"]) == pytest.approx(gain_db(15, parameters=changed, load_code=31), abs=0.01)
-    assert float(lines["load_12_s21_db"]) == pytest.approx(gain_db(6, parameters=changed), abs=0.01)
+    assert float(lines["load_15_s21_db"]) == pytest.approx(gain_db(6, parameters=changed), abs=0.01)
     assert done.stdout.count("\ncompression ") == 15
 
 

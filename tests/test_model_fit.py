@@ -117,15 +117,15 @@ def test_band_fit_rejects(low, tone, high, message):
 
 # Load trim
 
-def law_readings(step, default_db=15.3, codes=(0, 12, 31)):
+def law_readings(step, default_db=15.3, codes=(0, 15, 31)):
     return {code: default_db + model_fit.load_db(code, step) for code in codes}
 
 
 def test_load_db_known_answers():
-    # 0.0165 of the code-0 conductance a unit: 1.198 against 1 at code 0 and 1.5115 at code 31
-    assert model_fit.load_db(12, 0.0165) == 0.0
-    assert model_fit.load_db(0, 0.0165) == pytest.approx(1.5691, abs=1e-4)
-    assert model_fit.load_db(31, 0.0165) == pytest.approx(-2.0190, abs=1e-4)
+    # 0.0165 of the code-0 conductance a unit: 1.2475 against 1 at code 0 and 1.5115 at code 31
+    assert model_fit.load_db(15, 0.0165) == 0.0
+    assert model_fit.load_db(0, 0.0165) == pytest.approx(1.9208, abs=1e-4)
+    assert model_fit.load_db(31, 0.0165) == pytest.approx(-1.6674, abs=1e-4)
 
 
 @pytest.mark.parametrize("step", [0.0165, 0.033, 0.005])
@@ -137,44 +137,44 @@ def test_load_step_recovers_the_law(step):
 
 
 def test_load_step_in_both_orders():
-    readings = {0: 16.80, 12: 15.30, 31: 13.35}
+    readings = {0: 16.80, 15: 15.30, 31: 13.35}
     forward = model_fit.load_step(readings)
     backward = model_fit.load_step(dict(reversed(readings.items())))
     assert forward == pytest.approx(backward, rel=1e-9)
 
 
 def test_load_step_of_two_readings_meets_them():
-    fitted, miss = model_fit.load_step(law_readings(0.02, codes=(12, 31)))
+    fitted, miss = model_fit.load_step(law_readings(0.02, codes=(15, 31)))
     assert fitted == pytest.approx(0.02, rel=1e-6)
     assert miss < 1e-6
 
 
 def test_load_step_of_the_extracted_macro():
     # S21 of the extracted macro at tt with ideal-wired units: the law meets it within 0.02 dB
-    fitted, miss = model_fit.load_step({0: 16.86, 12: 15.30, 31: 13.27})
+    fitted, miss = model_fit.load_step({0: 17.19, 15: 15.36, 31: 13.74})
     print(f"tt: step {fitted:.5f}, miss {miss:.3f} dB")
-    assert fitted == pytest.approx(0.01651, abs=1e-4)
+    assert fitted == pytest.approx(0.01571, abs=1e-4)
     assert miss < 0.02
 
 
 def test_load_step_splits_an_uneven_miss():
     # A flatter top end pulls the step down, and the miss is shared between the two ends
-    fitted, miss = model_fit.load_step({0: 16.87, 12: 15.30, 31: 13.40})
-    exact, _ = model_fit.load_step({0: 16.87, 12: 15.30})
+    fitted, miss = model_fit.load_step({0: 17.19, 15: 15.36, 31: 13.90})
+    exact, _ = model_fit.load_step({0: 17.19, 15: 15.36})
     assert fitted < exact
     assert 0.0 < miss < 0.1
 
 
 @pytest.mark.parametrize("readings, message", [
-    ({0: 14.0, 12: 15.3, 31: 16.0}, "does not fall"),
-    ({0: 16.8, 12: 15.3, 31: 15.3}, "does not fall"),
-    ({0: 16.8, 12: 15.3, 31: 15.5}, "does not fall"),
-    ({0: 16.8, 31: 13.3}, "load code 12"),
-    ({12: 15.3}, "another code"),
-    ({0: 16.8, 12: 15.3, 32: 13.3}, "load code 32"),
-    ({12: 35.3, 31: 13.3}, "more than any load step"),
-    ({0: math.nan, 12: 15.3, 31: 13.3}, "not finite"),
-    ({0: "16.8 dB", 12: 15.3, 31: 13.3}, "not a number"),
+    ({0: 14.0, 15: 15.3, 31: 16.0}, "does not fall"),
+    ({0: 16.8, 15: 15.3, 31: 15.3}, "does not fall"),
+    ({0: 16.8, 15: 15.3, 31: 15.5}, "does not fall"),
+    ({0: 16.8, 31: 13.3}, "load code 15"),
+    ({15: 15.3}, "another code"),
+    ({0: 16.8, 15: 15.3, 32: 13.3}, "load code 32"),
+    ({15: 35.3, 31: 13.3}, "more than any load step"),
+    ({0: math.nan, 15: 15.3, 31: 13.3}, "not finite"),
+    ({0: "16.8 dB", 15: 15.3, 31: 13.3}, "not a number"),
 ])
 def test_load_step_rejects(readings, message):
     with pytest.raises(ModelFitError, match=message):
@@ -183,7 +183,7 @@ def test_load_step_rejects(readings, message):
 
 def test_load_readings_from_the_schematic():
     schematic = {"load_0_db": 16.8, "tone_db": 15.3, "load_31_db": 13.3, "code_0_db": 14.5}
-    assert model_fit.load_readings(schematic) == {0: 16.8, 12: 15.3, 31: 13.3}
+    assert model_fit.load_readings(schematic) == {0: 16.8, 15: 15.3, 31: 13.3}
 
 
 @pytest.mark.parametrize("schematic, message", [
@@ -230,13 +230,13 @@ def test_worst_difference_in_both_orders():
 
 
 def test_worst_difference_of_the_load_codes_in_both_orders():
-    model = {"load_0_s21_db": 16.70, "load_12_s21_db": 15.13, "load_31_s21_db": 13.11}
-    first = {"load_0_s21_db": 16.20, "load_12_s21_db": 15.23, "load_31_s21_db": 13.21}
-    last = {"load_0_s21_db": 16.80, "load_12_s21_db": 15.03, "load_31_s21_db": 13.61}
+    model = {"load_0_s21_db": 16.70, "load_15_s21_db": 15.13, "load_31_s21_db": 13.11}
+    first = {"load_0_s21_db": 16.20, "load_15_s21_db": 15.23, "load_31_s21_db": 13.21}
+    last = {"load_0_s21_db": 16.80, "load_15_s21_db": 15.03, "load_31_s21_db": 13.61}
     assert model_fit.worst_difference(model, first, model_fit.LOAD_CASES) == pytest.approx((0.5, "load_0_s21_db"))
     assert model_fit.worst_difference(model, last, model_fit.LOAD_CASES) == pytest.approx((0.5, "load_31_s21_db"))
     missing = {name: first[name] for name in ("load_0_s21_db", "load_31_s21_db")}
-    with pytest.raises(ModelFitError, match="load_12_s21_db is missing from the transistor"):
+    with pytest.raises(ModelFitError, match="load_15_s21_db is missing from the transistor"):
         model_fit.worst_difference(model, missing, model_fit.LOAD_CASES)
 
 
