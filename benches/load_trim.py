@@ -13,7 +13,7 @@ DEFAULT_CODE = 15
 # Target S21 of the gain trim at 2.44 GHz, 27 C and 1.8 V
 # It lies near the middle of the window that every process and passive corner can reach with
 # 0.3 dB to spare, and above the stretch row's 14 dB at tt.
-TARGET_S21_DB = 15.5
+TARGET_S21_DB = 15.65
 
 # The deck starts each reading here, so a code whose sweep failed cannot pass as a gain
 UNREAD_DB = -900.0

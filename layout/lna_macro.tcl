@@ -219,10 +219,12 @@ rect metal2 1.2 [expr {$rg_y + 10.7}] 1.8 [expr {$core_y + 0.5}]
 # Place Rd0 upright above the core, d2 at its lower head and vdd_core at its upper head
 set rd_x 3.0
 set rd_y [expr {$core_y + 40.5}]
-device rd0 $rd_x $rd_y res_high_po_5p73 w 5.73 l 4.2 guard 0
+set rd_length 4.6
+device rd0 $rd_x $rd_y res_high_po_5p73 w 5.73 l $rd_length guard 0
 set rd_x2 [expr {$rd_x + 5.73}]
 stack [expr {$rd_x + 0.1}] [expr {$rd_y + 0.15}] [expr {$rd_x2 - 0.1}] [expr {$rd_y + 2.0}] metal1 metal4
-stack [expr {$rd_x + 0.1}] [expr {$rd_y + 6.35}] [expr {$rd_x2 - 0.1}] [expr {$rd_y + 8.2}] metal1 metal4
+set rd_top [expr {$rd_y + $rd_length}]
+stack [expr {$rd_x + 0.1}] [expr {$rd_top + 2.15}] [expr {$rd_x2 - 0.1}] [expr {$rd_top + 4.0}] metal1 metal4
 
 # Place Cout right of the follower, sf_out bar below and rfout bar above
 # Cout keeps the place it had beside the old 4-column decoupling, clear of Rd's vdd_core riser.
@@ -265,7 +267,7 @@ rect metal5 0 [expr {$bank_y + 2.555}] $right_edge $top_edge
 
 # Tie vdd_core's bar to Rd0's upper head and to its pin
 pin vdd_core metal4 0 [expr {$dec_y - 2.5}] 4.0 [expr {$dec_y - 0.5}]
-rect metal4 $rd_x [expr {$rd_y + 6.35}] $rd_x2 [expr {$dec_y - 2.5}]
+rect metal4 $rd_x [expr {$rd_top + 2.15}] $rd_x2 [expr {$dec_y - 2.5}]
 
 # Draw the RF wiring
 puts "lna_macro: drawing the RF wiring"
@@ -419,16 +421,18 @@ set unit_order {16 8 17 4 18 9 19 2 20 10 21 5 22 11 23 1 24 12 25 6 26 13 27 3 
 set unit_x0 13.0
 set unit_pitch 1.25
 set unit_y 129.0
-set switch_y [expr {$unit_y + 15.3}]
-set ground_bar [list [expr {$unit_y + 11.9}] [expr {$unit_y + 12.3}]]
-set supply_bar [list [expr {$unit_y + 12.6}] [expr {$unit_y + 13.6}]]
-set tap_y [expr {$unit_y + 16.7}]
+set unit_length 9
+set unit_top [expr {$unit_y + $unit_length}]
+set switch_y [expr {$unit_top + 7.3}]
+set ground_bar [list [expr {$unit_top + 3.9}] [expr {$unit_top + 4.3}]]
+set supply_bar [list [expr {$unit_top + 4.6}] [expr {$unit_top + 5.6}]]
+set tap_y [expr {$unit_top + 8.7}]
 set last_x [expr {$unit_x0 + 32 * $unit_pitch}]
 set inverter_x0 [expr {$last_x + 3.0}]
 set inverter_pitch 2.0
 set inverter_end [expr {$inverter_x0 + 4 * $inverter_pitch + 1.0}]
 for {set bit 0} {$bit < 5} {incr bit} {
-    set bus_y($bit) [expr {$unit_y + 18.1 + 0.7 * $bit}]
+    set bus_y($bit) [expr {$unit_top + 10.1 + 0.7 * $bit}]
 }
 
 # Place the units upright, each with its switch above it
@@ -438,9 +442,9 @@ set column 1
 foreach unit $unit_order {
     for {set bit 0} {(2 << $bit) <= $unit} {incr bit} {}
     set x [expr {$unit_x0 + $column * $unit_pitch}]
-    device unit_$unit [expr {$x - 0.175}] $unit_y res_high_po_0p35 w 0.35 l 8 guard 0
+    device unit_$unit [expr {$x - 0.175}] $unit_y res_high_po_0p35 w 0.35 l $unit_length guard 0
     rect via1 [expr {$x - 0.13}] [expr {$unit_y + 0.4}] [expr {$x + 0.13}] [expr {$unit_y + 0.9}]
-    rect metal1 [expr {$x - 0.125}] [expr {$unit_y + 11.0}] [expr {$x + 0.125}] [expr {$switch_y - 0.7}]
+    rect metal1 [expr {$x - 0.125}] [expr {$unit_top + 3}] [expr {$x + 0.125}] [expr {$switch_y - 0.7}]
 
     set gate_x [expr {$x - 0.22}]
     device switch_$unit [expr {$gate_x - 0.545}] [expr {$switch_y - 1.24}] pfet_01v8 w 1.5 l 0.15 guard 0 botc 0
@@ -454,12 +458,12 @@ foreach unit $unit_order {
 
 # Tie both heads of each dummy to the vss bar, over a met1 loop on its outer side
 foreach {name x side} [list dummy_left $unit_x0 -1 dummy_right $last_x 1] {
-    device $name [expr {$x - 0.175}] $unit_y res_high_po_0p35 w 0.35 l 8 guard 0
+    device $name [expr {$x - 0.175}] $unit_y res_high_po_0p35 w 0.35 l $unit_length guard 0
     set outer [expr {$x + $side * 0.7}]
     set inner [expr {$x - $side * 0.16}]
-    rect metal1 [expr {$x + $side * 0.45}] [expr {$unit_y + 0.03}] $outer [expr {$unit_y + 12.13}]
+    rect metal1 [expr {$x + $side * 0.45}] [expr {$unit_y + 0.03}] $outer [expr {$unit_top + 4.13}]
     rect metal1 $inner [expr {$unit_y + 0.03}] $outer [expr {$unit_y + 0.5}]
-    rect metal1 $inner [expr {$unit_y + 11.66}] $outer [lindex $ground_bar 1]
+    rect metal1 $inner [expr {$unit_top + 3.66}] $outer [lindex $ground_bar 1]
     rect via1 [expr {$x - 0.13}] [expr {[lindex $ground_bar 0] + 0.07}] [expr {$x + 0.13}] [expr {[lindex $ground_bar 1] - 0.07}]
 }
 
@@ -478,7 +482,7 @@ stack $v1 [expr {[lindex $ground_bar 0] - 1.6}] $v2 [lindex $ground_bar 1] metal
 
 # Draw the switches' n-well with an n-tap strip along its top, tied to the vdd_core bar
 set well_left [expr {$unit_x0 - 1.7}]
-rect nwell $well_left [expr {$unit_y + 13.9}] $inverter_end [expr {$tap_y + 0.8}]
+rect nwell $well_left [expr {$unit_top + 5.9}] $inverter_end [expr {$tap_y + 0.8}]
 rect nsd [expr {$well_left + 0.3}] $tap_y [expr {$inverter_end - 0.3}] [expr {$tap_y + 0.5}]
 rect locali [expr {$well_left + 0.3}] [expr {$tap_y + 0.085}] [expr {$inverter_end - 0.3}] [expr {$tap_y + 0.415}]
 rect nsc [expr {$well_left + 0.9}] [expr {$tap_y + 0.165}] [expr {$inverter_end - 0.9}] [expr {$tap_y + 0.335}]
@@ -493,7 +497,7 @@ rect metal2 [expr {$tie_x - 0.16}] [lindex $supply_bar 0] [expr {$tie_x + 0.16}]
 # carries the gate from the nfet's lower pad, where the diode and the line from the pin land.
 for {set bit 0} {$bit < 5} {incr bit} {
     set x [expr {$inverter_x0 + $bit * $inverter_pitch}]
-    set nfet_y [expr {$unit_y + 10.64}]
+    set nfet_y [expr {$unit_top + 2.64}]
     device inv_n$bit [expr {$x - 0.365}] $nfet_y nfet_01v8 w 0.42 l 0.15 guard 0 topc 0
     device inv_p$bit [expr {$x - 0.545}] [expr {$switch_y - 0.73}] pfet_01v8 w 0.84 l 0.15 guard 0 topc 0 botc 0
     rect poly [expr {$x - 0.075}] [expr {$nfet_y + 0.9}] [expr {$x + 0.075}] [expr {$switch_y - 0.5}]
@@ -509,7 +513,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     rect via1 [expr {$x + 0.09}] [expr {$bus_y($bit) - 0.13}] [expr {$x + 0.35}] [expr {$bus_y($bit) + 0.13}]
     rect metal2 [expr {$unit_x0 + 0.4}] [expr {$bus_y($bit) - 0.2}] [expr {$x + 0.5}] [expr {$bus_y($bit) + 0.2}]
 
-    set diode_y [expr {$unit_y + 9.5}]
+    set diode_y [expr {$unit_top + 1.5}]
     device ant_ltrim$bit [expr {$x - 0.915}] [expr {$diode_y - 0.915}] diode_pw2nd_05v5 w 0.45 l 0.45
     rect metal1 [expr {$x - 0.145}] [expr {$diode_y - 0.1}] [expr {$x + 0.145}] [expr {$nfet_y + 0.28}]
     rect via1 [expr {$x - 0.13}] [expr {$diode_y - 0.13}] [expr {$x + 0.13}] [expr {$diode_y + 0.13}]
@@ -529,7 +533,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     rect via1 $l1 [expr {$sf_vsf_y + 0.7}] $l2 [expr {$sf_vsf_y + 1.1}]
     rect metal2 $l1 [expr {$sf_vsf_y + 0.7}] $l2 [expr {$turn + 0.25}]
     rect metal2 [expr {$x - 0.25}] [expr {$turn - 0.25}] $l2 [expr {$turn + 0.25}]
-    rect metal2 [expr {$x - 0.25}] [expr {$turn - 0.25}] [expr {$x + 0.25}] [expr {$unit_y + 9.63}]
+    rect metal2 [expr {$x - 0.25}] [expr {$turn - 0.25}] [expr {$x + 0.25}] [expr {$unit_top + 1.63}]
     pin ltrim$bit metal2 $l1 0 $l2 1.0
 }
 

@@ -43,9 +43,9 @@ def test_even_steps():
     assert result["step_min_db"] == pytest.approx(0.1)
     assert result["range_db"] == pytest.approx(3.1)
     assert result["s21_default_db"] == pytest.approx(16.6 - 1.5)
-    assert result["reach_high_db"] == pytest.approx(16.6 - 15.5)
-    assert result["reach_low_db"] == pytest.approx(15.5 - 13.5)
-    assert result["reach_db"] == pytest.approx(1.1)
+    assert result["reach_high_db"] == pytest.approx(16.6 - 15.65)
+    assert result["reach_low_db"] == pytest.approx(15.65 - 13.5)
+    assert result["reach_db"] == pytest.approx(0.95)
 
 
 def test_rising_sweep_gives_negative_steps():
@@ -73,16 +73,16 @@ def test_largest_step_in_both_orders():
 
 def test_reach_takes_the_nearer_end_in_both_orders():
     print("checking the reach against each end of the range")
-    high = load_trim.figures(falling(15.7, 0.1))
+    high = load_trim.figures(falling(15.85, 0.1))
     assert high["reach_db"] == pytest.approx(0.2)
-    low = load_trim.figures(falling(18.2, 0.1))
-    assert low["reach_db"] == pytest.approx(15.5 - 15.1)
+    low = load_trim.figures(falling(18.35, 0.1))
+    assert low["reach_db"] == pytest.approx(15.65 - 15.25)
     assert load_trim.figures(falling(), target=16.0)["reach_db"] == pytest.approx(0.6)
 
 
 def test_target_and_default_code():
     print("checking the target and the default code against the bench pins")
-    assert load_trim.TARGET_S21_DB == pytest.approx(15.5)
+    assert load_trim.TARGET_S21_DB == pytest.approx(15.65)
     pins = (ROOT / "benches" / "lna_pins.inc").read_text()
     assert f".param load_code={load_trim.DEFAULT_CODE}\n" in pins
     package = (ROOT / "benches" / "package.sp").read_text()
@@ -128,4 +128,4 @@ def test_script_prints_figures(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "step_max_db = 0.1\n" in result.stdout
-    assert "reach_db = 1.1\n" in result.stdout
+    assert "reach_db = 0.95\n" in result.stdout
