@@ -22,13 +22,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import load_trim  # noqa: E402
 import package  # noqa: E402
 import stability  # noqa: E402
 from benches import linearity_fit  # noqa: E402
 from trim.procedure import CODES, TARGET, WINDOW  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-PLOTS = ["sparams", "stability", "package", "linearity", "bias", "power_up"]
+PLOTS = ["sparams", "stability", "package", "load_trim", "linearity", "bias", "power_up"]
 SPEC_FOLDER = ROOT / "build" / "signoff" / "lna" / "spec"
 DESIGN_FOLDER = ROOT / "build" / "datasheet"
 DOC_FOLDER = ROOT / "doc"
@@ -563,6 +564,60 @@ def draw_package(options):
     finish(figure, [options.spec_source.footnote("s_params and package")], options.out / "datasheet_package.png")
 
 
+def read_load_runs(folder, corners):
+    """S21 against load code of every load_trim run at the given corners, by corner and iref_scale."""
+    if not folder.is_dir():
+        raise PlotError(f"{shown(folder)} is missing")
+    sweeps = {}
+    for corner in corners:
+        for run in sorted(path for path in folder.iterdir() if path.is_dir() and path.name.startswith(corner + "_")):
+            match = re.fullmatch(rf"{re.escape(corner)}_iref_scale_([0-9.]+)_temp_27(\.0)?_vdd_1\.8", run.name)
+            if not match:
+                continue
+            try:
+                s21 = load_trim.read_sweep(need_file(run / "run.log").read_text(errors="replace"))
+            except load_trim.LoadTrimError as error:
+                raise PlotError(f"{shown(run / 'run.log')}: {error}") from None
+            printed = printed_figure(run / "post.log", "s21_code0_db")
+            if abs(s21[0] - printed) > PRINTED_DB:
+                raise PlotError(f"{shown(run / 'run.log')} reads {s21[0]:.4f} dB at code 0, but its post printed "
+                                f"{printed:.4f} dB")
+            sweeps[(corner, float(match.group(1)))] = np.array(s21)
+        if not any(key[0] == corner for key in sweeps):
+            raise PlotError(f"{shown(folder)} holds no load_trim run at corner {corner}")
+    return sweeps
+
+
+def draw_load_trim(options):
+    corners = [corner for corner in TRIM_CORNERS if corner in options.corners] or options.corners
+    sweeps = read_load_runs(options.spec / "load_trim", corners)
+    codes = np.arange(len(load_trim.CODES))
+    figure, axis = new_figure(1, 1)
+    for index, corner in enumerate(corners):
+        for (name, scale), s21 in sorted(sweeps.items()):
+            if name != corner:
+                continue
+            axis.plot(codes, s21, color=color(corner, index), linestyle=SCALE_STYLES.get(round(scale, 3), "-."),
+                      marker=".", markersize=3)
+            say(f"{corner}, iref x{scale:g}: S21 {s21[0]:.2f} dB at code 0, {s21[load_trim.DEFAULT_CODE]:.2f} dB at "
+                f"code {load_trim.DEFAULT_CODE}, {s21[-1]:.2f} dB at code 31")
+    target = load_trim.TARGET_S21_DB
+    axis.axhline(target, color="0.3", linewidth=0.8)
+    axis.axhspan(target - 0.3, target + 0.3, color="0.85", zorder=0)
+    axis.axvline(load_trim.DEFAULT_CODE, color="0.5", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("Load code (ltrim4 to ltrim0)")
+    axis.set_ylabel("S21 at 2.44 GHz (dB)")
+    axis.set_title(f"S21 against load code after the current trim, 27 C and 1.8 V, target {target:g} dB "
+                   f"with 0.3 dB bands, default code {load_trim.DEFAULT_CODE} dotted")
+    axis.set_xlim(0, codes[-1])
+    axis.grid(True, alpha=0.3)
+    handles = [plt.Line2D([], [], color=color(corner, index)) for index, corner in enumerate(corners)]
+    scales = sorted({round(key[1], 3) for key in sweeps})
+    handles += [plt.Line2D([], [], color="0.3", linestyle=SCALE_STYLES.get(scale, "-.")) for scale in scales]
+    axis.legend(handles, corners + [f"iref x{scale:g}" for scale in scales], loc="upper right")
+    finish(figure, [options.spec_source.footnote("load_trim")], options.out / "datasheet_load_trim.png")
+
+
 def draw_linearity(options):
     data = {}
     for corner in options.corners:
@@ -747,7 +802,7 @@ def draw_power_up(options):
 
 
 DRAWERS = {"sparams": draw_sparams, "stability": draw_stability, "package": draw_package,
-           "linearity": draw_linearity, "bias": draw_bias, "power_up": draw_power_up}
+           "load_trim": draw_load_trim, "linearity": draw_linearity, "bias": draw_bias, "power_up": draw_power_up}
 
 
 def names(text, known, what):

@@ -281,7 +281,7 @@ def deck_run(iref_scale):
 @pytest.mark.parametrize("iref_scale", [1.0, 1.2])
 def test_extracted_macro_reads_the_load_codes_at_the_held_code(iref_scale):
     deck = linearity.sp_deck(deck_run(iref_scale))
-    for load in (0, 12, 31):
+    for load in (0, 15, 31):
         print(f"load code {load} at iref {iref_scale}")
         assert control_block(deck, f"load_{load}_sp_db") == [
             "alterparam code=$&trim_best", f"alterparam iref_scale={iref_scale!r}", f"alterparam load_code={load}"]

@@ -110,6 +110,14 @@ def make_runs(root, corners=("tt", "ff_cold")):
             write_trim_log(spec / "trim" / f"{corner}_iref_scale_{scale:.1f}_temp_27_vdd_1.8", corner, scale,
                            trim_currents(scale), 6)
 
+        for scale in (0.8, 1.2):
+            folder = spec / "load_trim" / f"{corner}_iref_scale_{scale:.1f}_temp_27_vdd_1.8"
+            folder.mkdir(parents=True)
+            s21 = [17.0 + position - 0.11 * code - 0.01 * scale for code in range(32)]
+            (folder / "run.log").write_text("".join(f"load trim code {code}: S21 {value:.6f} dB\n"
+                                                    for code, value in enumerate(s21)))
+            (folder / "post.log").write_text(f"s21_code0_db = {s21[0]:.6g}\n")
+
         folder = design / f"bias_sweep_{corner}" / "spec" / "bias_sweep" / corner
         folder.mkdir(parents=True)
         temperature = np.arange(-40, 90, 5.0)
@@ -336,7 +344,7 @@ def test_every_plot_from_complete_runs(runs, capsys):
     spec, design, out = runs
     code, output, _ = run_main(capsys, spec, design, out)
     assert code == 0
-    assert "drew 6 plots" in output
+    assert "drew 7 plots" in output
     assert "IIP3 -0.30 dBm where the lines cross" in output
     assert "the sweeps are the same" not in output
     for name in plots.PLOTS:
@@ -403,6 +411,12 @@ def double_amplitude(spec):
                                    / "bias_supply.txt").unlink(), "bias_supply.txt is missing"),
     ("bias", lambda spec, design: edit(design / "bias_sweep_tt" / "spec" / "bias_sweep" / "tt" / "run.log",
                                        "4.0", "3.9"), "trim search printed 3.9000 mA"),
+    ("load_trim", lambda spec, design: shutil.rmtree(spec / "load_trim" / "ff_cold_iref_scale_0.8_temp_27_vdd_1.8")
+     or shutil.rmtree(spec / "load_trim" / "ff_cold_iref_scale_1.2_temp_27_vdd_1.8"), "no load_trim run at corner ff_cold"),
+    ("load_trim", lambda spec, design: edit(spec / "load_trim" / "tt_iref_scale_0.8_temp_27_vdd_1.8" / "run.log",
+                                            "code 7: S21", "code 7 S21"), "line 8 is garbled"),
+    ("load_trim", lambda spec, design: edit(spec / "load_trim" / "tt_iref_scale_1.2_temp_27_vdd_1.8" / "post.log",
+                                            "s21_code0_db = ", "s21_code0_db = 1"), "but its post printed"),
     ("power_up", lambda spec, design: edit(spec / "power_up" / "tt" / "run.log", "1.000000e-07", "1.100000e-07"),
      "printed pd_edge = 110.0 ns"),
     ("power_up", lambda spec, design: edit(spec / "power_up" / "tt" / "power_up.txt", "e-", "x-"),
@@ -459,7 +473,7 @@ def test_missing_run_folders_fail_from_the_command_line(tmp_path):
                           capture_output=True, text=True, timeout=120)
     print(done.stdout, done.stderr)
     assert done.returncode == 1
-    assert "6 of 6 plots failed" in done.stderr
+    assert "7 of 7 plots failed" in done.stderr
     assert not (tmp_path / "doc").exists() or not any((tmp_path / "doc").iterdir())
 
 
