@@ -3,7 +3,7 @@
 * Defaults for hand runs; the corner and row values are appended later and win
 .param vdd=1.8 iref_scale=1 code=0
 
-* Load code of the current-trim mode, the load of the fixed 300 ohm resistor at tt within 0.05 dB
+* Load code of the current-trim mode, S21 of the fixed 243 ohm Rd of earlier releases at tt within 0.1 dB
 .param load_code=15
 
 * Code bits, trim3 is the MSB

@@ -287,8 +287,13 @@ Findings
      - A 4-bit load trim cannot cover the spread of S21 in steps of 0.2 dB, and an off pfet leaves an
        R-C branch on d2.
      - serious
-     - Open. Its part, the load trim, is not built yet.
-     - None yet.
+     - Rd0 and 31 equal poly units (0.35 by 9 um, 9.9 kohm at tt) in five binary groups on ltrim0 to
+       ltrim4, each unit with its own pfet (1.5 um, about 2.3 kohm on at tt) at its vdd_core end,
+       drawn and extracted with the off branches. Steps of 0.09 to 0.14 dB and a range of 3.35 to
+       3.50 dB on the whole extracted macro.
+     - Rows load_trim_step, load_trim_monotonic and load_trim_reach (bench load_trim at tt, ss_cold
+       and ff_cold, iref 0.8 and 1.2, 27 C and 1.8 V), the fault load_unit_on_wrong_bit and
+       tests/test_load_trim.py. Worst figures in the release run of signoff/lna.toml.
    * - 35
      - A detector read with the tone on alone is off by several dB, from the offset of its twin and
        the spread of its law's slope.
@@ -303,8 +308,12 @@ Findings
    * - 37
      - With segments that only lower the gain, a typical part falls under the stretch row.
      - serious
-     - Open. Its part, the load trim with a raised Rd0, is not built yet.
-     - None yet.
+     - Rd0 is 333 ohm at tt (5.73 by 4.6 um), so code 0 sits about 1.9 dB above the fixed 243 ohm load's
+       gain at ff with passives low. The current-trim mode holds load code 15, which gives 15.37 dB
+       at tt against 15.31 dB with the fixed load, and the gain-trim target is 15.65 dB, the middle
+       of the window that every corner reaches with 0.3 dB to spare.
+     - Row load_trim_reach, the stretch row s21_stretch at the default code, and the package rows
+       at load codes 0, 15 and 31 (note load_trim_range_package).
    * - 38
      - The met4 g1 straps doubled g1's wiring capacitance to 114.8 fF against a budget of 50 fF, which
        cost about 0.8 dB of S21 and 0.24 dB of NF.

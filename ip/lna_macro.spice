@@ -20,17 +20,17 @@ xcin_4 rfin gate_in sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrg vg1 gate_in vss sky130_fd_pr__res_high_po w=0.69 l=8.6
 
 * Load resistor and its trim
-* Rd0: about 460 ohm across Ld puts code 0 about 1.9 dB above the gain of the fixed 300 ohm load
-* at ff with passives low. Each load unit adds about 85 uS, so the binary groups of ltrim0 to
-* ltrim4 (1 to 16 units) lower S21 in steps of 0.09 to 0.14 dB over about 3.5 dB. A wider range
-* would put S21 at code 31 under 11 dB at ff in a package.
+* Rd0: 333 ohm at tt across Ld puts code 0 about 1.9 dB above the gain of the fixed 243 ohm load
+* at ff with passives low. Each load unit with its switch adds about 80 uS, so the binary groups
+* of ltrim0 to ltrim4 (1 to 16 units) lower S21 in steps of 0.09 to 0.14 dB over about 3.4 dB.
+* A wider range would put S21 at code 31 under 11 dB at ff in a package.
 xrd0 vdd_core d2 vss sky130_fd_pr__res_high_po w=5.73 l=4.6
 
 * Load units, 0.35 by 9 um, each its own instance so that mismatch acts on every unit
 * The kit's poly resistor takes mult into its mismatch only, not its resistance.
 * The switch of each unit sits at its vdd_core end, 1.5 um wide for about 2.3 kohm on at tt,
-* about a fifth of the unit. An off switch leaves the unit as an R-C branch on d2 through its
-* drain junction of about 1 fF.
+* about a quarter of the unit's 9.9 kohm. An off switch leaves the unit as an R-C branch on d2
+* through its drain and its wiring, about 1.5 fF.
 xunit_1 d2 unit_1 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xswitch_1 unit_1 load_on_b0 vdd_core vdd_core sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xunit_2 d2 unit_2 vss sky130_fd_pr__res_high_po w=0.35 l=9

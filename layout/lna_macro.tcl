@@ -436,6 +436,8 @@ for {set bit 0} {$bit < 5} {incr bit} {
 }
 
 # Place the units upright, each with its switch above it
+# Each unit's node and each gate bus carries the schematic's net name, so the macro's wiring
+# reaches the same nets in the schematic that the model is fitted on.
 # The switch's drain strip lines up with the unit's upper head and meets it on met1. The
 # source takes a met2 stub down to the vdd_core bar and the gate a met1 line up to its bus.
 set column 1
@@ -445,6 +447,8 @@ foreach unit $unit_order {
     device unit_$unit [expr {$x - 0.175}] $unit_y res_high_po_0p35 w 0.35 l $unit_length guard 0
     rect via1 [expr {$x - 0.13}] [expr {$unit_y + 0.4}] [expr {$x + 0.13}] [expr {$unit_y + 0.9}]
     rect metal1 [expr {$x - 0.125}] [expr {$unit_top + 3}] [expr {$x + 0.125}] [expr {$switch_y - 0.7}]
+    box [um $x] [um [expr {$unit_top + 3.5}]] [um $x] [um [expr {$unit_top + 3.5}]]
+    label unit_$unit c metal1
 
     set gate_x [expr {$x - 0.22}]
     device switch_$unit [expr {$gate_x - 0.545}] [expr {$switch_y - 1.24}] pfet_01v8 w 1.5 l 0.15 guard 0 botc 0
@@ -512,6 +516,8 @@ for {set bit 0} {$bit < 5} {incr bit} {
     rect metal1 [expr {$x + 0.09}] [expr {$switch_y + 0.3}] [expr {$x + 0.35}] [expr {$bus_y($bit) + 0.23}]
     rect via1 [expr {$x + 0.09}] [expr {$bus_y($bit) - 0.13}] [expr {$x + 0.35}] [expr {$bus_y($bit) + 0.13}]
     rect metal2 [expr {$unit_x0 + 0.4}] [expr {$bus_y($bit) - 0.2}] [expr {$x + 0.5}] [expr {$bus_y($bit) + 0.2}]
+    box [um [expr {$unit_x0 + 0.6}]] [um $bus_y($bit)] [um [expr {$unit_x0 + 0.6}]] [um $bus_y($bit)]
+    label load_on_b$bit c metal2
 
     set diode_y [expr {$unit_top + 1.5}]
     device ant_ltrim$bit [expr {$x - 0.915}] [expr {$diode_y - 0.915}] diode_pw2nd_05v5 w 0.45 l 0.45

@@ -8,7 +8,7 @@ hand-written SPICE subcircuits in ip/, the layouts are Magic Tcl scripts in layo
 are plain ngspice decks in benches/.
 
 The macro you place is lna_macro, 406.8 um by 346.4 um. It holds the three drawn blocks, the MIM
-capacitors, Rg, Rd, the damped decoupling of both supplies and the wiring between them. The four coils are not drawn. They connect between
+capacitors, Rg, the load resistor Rd0 with its 5-bit load trim, the damped decoupling of both supplies and the wiring between them. The four coils are not drawn. They connect between
 the macro's coil pins, and the cell lna (ip/lna.spice) shows how: Lg from gate_in to g1, Ls from s1
 to vss_in, Lx from d1 to s2 and Ld from vdd_core to d2. Each is a lumped model with a Q of 10.
 
@@ -16,11 +16,12 @@ to vss_in, Lx from d1 to s2 and Ld from vdd_core to d2. Each is a lumped model w
                 Cin
  rfin ──────────┤├──┬──o gate_in ─Lg─ g1 o── M1 ──o d1 ─Lx─ s2 o── M2 ──o d2 ─Ld─ vdd_core
                     │                        │                         │
-                    Rg                       o s1 ─Ls─ vss_in          ├── Rd ── vdd_core
+                    Rg                       o s1 ─Ls─ vss_in          ├── Rd0, load trim ── vdd_core
                     │                                                  │
                    vg1                                                 └── lna_sf ──┤├── rfout
                                                                         (M3, M4)    Cout
  iref, trim[3:0], pd ──> lna_bias ──> vg1 (replica M1B, M2B in lna_core), vg2, vsf
+ ltrim[4:0] ──> load trim
 ```
 
 Everything in the diagram but the four coils is drawn in lna_macro, and o marks a coil pin of the
@@ -191,15 +192,16 @@ package_nf (1 nH and 0.3 nH, both couplings).
 | iref | input | reference current, 50 uA into the pin |
 | trim0 to trim3 | input | trim code, trim3 the MSB, CMOS levels |
 | pd | input | power-down, active high |
-| vdd_core | supply | supply of the load Ld and Rd, tied to vdd in the application and read by the trim |
+| vdd_core | supply | supply of the load Ld, Rd0 and the load trim, tied to vdd in the application and read by the trim |
 | vdd | supply | 1.7 to 1.9 V |
 | vss | ground | ground of the bias, the follower, the decoupling and the core's substrate ring |
 | vss_in | ground | ground end of Ls and the replica's return, a pin at the left edge below s1 |
+| ltrim0 to ltrim4 | input | load code, ltrim4 the MSB, CMOS levels, 15 in the current-trim mode |
 | gate_in | coil | Lg's input end, at the junction of Cin and Rg |
 | g1 | coil | Lg's gate end, M1's gate |
 | s1 | coil | Ls's upper end, M1's source |
 | d1, s2 | coil | the two ends of Lx, M1's drain and M2's source |
-| d2 | coil | Ld's lower end, M2's drain, beside Rd and the follower's gate |
+| d2 | coil | Ld's lower end, M2's drain, beside Rd0, the load units and the follower's gate |
 
 The coil pins expect Lg 5.5 nH, Ls 1.4 nH, Lx 2.5 nH and Ld 8 nH, each with a Q of 10 at 2.44 GHz.
 
@@ -211,6 +213,23 @@ the code closest to 4 mA. It rejects a part whose best code is still outside 4 m
 part whose readings show an open pin. The bench trim (trim/tester.py) runs that procedure with
 ngspice as the tester, holds the code at the corner's own supply and temperature, and repeats the
 search in a plain deck with benches/trim_search.inc to show that both pick the same code.
+
+## Load trim
+
+Rd0 (5.73 by 4.6 um of res_high_po, 333 ohm at tt) and 31 equal units (0.35 by 9 um, 9.9
+kohm at tt) sit across Ld. ltrim0 to ltrim4 switch the units in binary groups of 1, 2, 4, 8 and 16,
+each unit through its own pfet at its vdd_core end, so the load code is the number of units on and
+S21 falls by 0.09 to 0.14 dB a code. Code 15 reproduces the fixed load of earlier releases at tt,
+and every row of the specification is signed there. A receiver that calibrates its gain through its
+own signal chain, or the gain trim of a later release, steps the code towards the target S21 of
+15.65 dB at 27 C and 1.8 V.
+
+The bench load_trim (benches/load_trim.sp with benches/load_trim.py) runs the current trim, then
+steps the load code by alterparam in one ngspice session on the whole extracted macro and reads S21
+at 2.44 GHz. Its own rows, at 27 C and 1.8 V at tt, ss_cold and ff_cold and at iref 0.8 and 1.2,
+are load_trim_step (at most 0.2 dB between adjacent codes), load_trim_monotonic (every step above
+0 dB) and load_trim_reach (the target at least 0.3 dB inside S21 at codes 0 and 31). The package
+bench runs its stability, band and noise cases at codes 15, 0 and 31.
 
 ## Running
 
@@ -231,10 +250,11 @@ Two commands set up and run everything:
 | `make test` | runs the unit tests and the model testbench, draws the layouts, checks their current density and their antennas, writes the macro's wiring for the block configurations, then runs `signoff run` on the five configurations of signoff/ and prints the time of each |
 
 CI runs .ci/run, which installs make, patch and the Python packages and calls `make test`. All five
-configurations end with SIGNOFF PASS, and so do their release runs. Three planted circuit faults in
+configurations end with SIGNOFF PASS, and so do their release runs. Four planted circuit faults in
 signoff/lna.toml are caught there (a half-width vsf mirror device in the bias schematic by
-model_s21, Rd wired to vss in the macro's schematic and layout by the supply current, and the
-vdd_core damping units shorted in the macro's schematic and layout by package_zsupply). Three layout
+model_s21, Rd0 wired to vss in the macro's schematic and layout by the power-down current, the
+vdd_core damping units shorted in the macro's schematic and layout by package_zsupply, and one unit
+of ltrim4's group switched by ltrim3 in the macro's schematic and layout by load_trim_monotonic). Three layout
 faults are caught as well: M1B's gates on g1's via stacks by LVS of lna_core, a single cut on the vg1
 stub of lna_bias by the current-density check, and the trim0 antenna diode removed from lna_bias by
 `make antenna`. signoff/pending lists the open items, each with its reason.
