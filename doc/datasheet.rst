@@ -7,16 +7,15 @@ on-chip MIM capacitor. The core is an inductively degenerated cascode of nfet_01
 series coil Lx between M1 and M2, which resonates the capacitance of the cascode node. A source
 follower buffers the tuned load. A cascode mirror with a 4-bit trim DAC biases the core, and the
 core current is trimmed to 4 mA once in production. The macro lna_macro holds the three blocks,
-the MIM capacitors, Rg, Rd, the damped decoupling of both supplies and the wiring, and every coil is
+the MIM capacitors, Rg, the load Rd0 with its 5-bit trim, the damped decoupling of both supplies and the wiring, and every coil is
 a lumped model with a Q of 10, placed outside it between the macro's coil pins. The macro is stable
 in a package with its own decoupling alone.
 
-At every corner you get at least 14.9 dB of S21 at 2.44 GHz after trim, an NF of 3.3 dB or less
-and an IIP3 of -5.7 dBm or more from the model, from 12.7 mA of supply current at tt. These and
-every figure below come from the release runs of 2026-12-23 on the whole extracted macro
-(`signoff run signoff/lna.toml --release` and the same for lna_core, lna_bias, lna_sf and
-lna_macro, on commit 155d8dc for lna, dcf43b2 for lna_bias and 86d8155 for the others), unless a
-figure names another run.
+At every corner you get at least 15.0 dB of S21 at 2.44 GHz after trim, an NF of 3.3 dB or less
+and an IIP3 of -6.2 dBm or more from the model, from 12.7 mA of supply current at tt, with the load
+trim at its default code. These and every figure below come from the release runs of 2026-12-23 on
+the whole extracted macro (`signoff run signoff/lna.toml --release` and the same for lna_core,
+lna_bias, lna_sf and lna_macro, all on commit 717db83), unless a figure names another run.
 
 Pins
 ----
@@ -47,7 +46,7 @@ cell lna, which is the macro with its four coils, followed by the coil pins of t
      - power-down, active high, 1.8 V CMOS
    * - vdd_core
      - supply
-     - supply of Ld and Rd only, tied to vdd in the application and read by the trim
+     - supply of Ld, Rd0 and the load trim only, tied to vdd in the application and read by the trim
    * - vdd
      - supply
      - 1.7 to 1.9 V, bias and follower
@@ -57,6 +56,9 @@ cell lna, which is the macro with its four coils, followed by the coil pins of t
    * - vss_in
      - ground
      - the input stage's own ground, the ground end of Ls and the replica's return
+   * - ltrim0 to ltrim4
+     - input
+     - load code, ltrim4 the MSB, static 1.8 V CMOS levels, 15 in the current-trim mode
    * - gate_in
      - coil
      - Lg's input end, at the junction of Cin and Rg
@@ -71,7 +73,7 @@ cell lna, which is the macro with its four coils, followed by the coil pins of t
      - the two ends of Lx, M1's drain and M2's source
    * - d2
      - coil
-     - Ld's lower end, M2's drain, Rd and the follower's gate
+     - Ld's lower end, M2's drain, Rd0, the load units and the follower's gate
 
 The coils are not drawn. Connect them between the coil pins as in ip/lna.spice:
 
@@ -114,7 +116,7 @@ Operation
 
 Tie vdd_core to vdd, feed 50 uA into iref and hold pd low. The core then draws the trimmed 4 mA
 through Ld, and the follower (7.5 mA) and the bias draw the remaining 8.7 mA at tt. The input is
-matched to 50 ohm over the band (S11 of -11.7 dB or less at every corner), and the output drives
+matched to 50 ohm over the band (S11 of -13.1 dB or less at every corner), and the output drives
 the mixer input directly.
 
 Power-down
@@ -130,7 +132,8 @@ The table gives the supply current of vdd and vdd_core together and the voltage 
 with pd high, at the trimmed code. The iref pin sinks 50 uA at every point in the table. The own
 rows pd_current (every corner) and pd_current_hot (85 C with vdd at 1.7 and 1.9 V, on the tt, ss
 and ff processes) bound the supply current at 1 uA. The worst case is the fast process at 85 C and
-1.9 V, where the supplies draw 50.7 nA.
+1.9 V, where the supplies draw 178.7 nA, against 50.7 nA on commit f5a5a46 before the load trim
+added its switches and inverters on vdd_core.
 
 .. list-table::
    :header-rows: 1
@@ -143,57 +146,58 @@ and ff processes) bound the supply current at 1 uA. The worst case is the fast p
    * - tt
      - 1.8 V
      - 27 C
-     - 0.91 nA
+     - 1.88 nA
      - 9.6 mV
    * - ss
      - 1.7 V
      - -40 C
-     - 0.44 nA
+     - 0.45 nA
      - 9.1 mV
    * - ff
      - 1.9 V
      - -40 C
-     - 0.71 nA
+     - 0.86 nA
      - 6.4 mV
    * - tt
      - 1.7 V
      - 85 C
-     - 7.7 nA
+     - 24.3 nA
      - 11.6 mV
    * - tt
      - 1.9 V
      - 85 C
-     - 10.1 nA
+     - 32.3 nA
      - 10.6 mV
    * - ss
      - 1.7 V
      - 85 C
-     - 2.5 nA
+     - 5.56 nA
      - 13.0 mV
    * - ss
      - 1.9 V
      - 85 C
-     - 3.1 nA
+     - 7.13 nA
      - 11.7 mV
    * - ff
      - 1.7 V
      - 85 C
-     - 35.6 nA
+     - 125.5 nA
      - 10.7 mV
    * - ff
      - 1.9 V
      - 85 C
-     - 50.7 nA
+     - 178.7 nA
      - 9.9 mV
 
-These figures come from `signoff sim signoff/lna.toml pd_current --corner CORNER` on commit
-f5a5a46, run once for each of tt, ss_hot, ss_cold and ff_cold. Each run also simulated the two
+The supply currents come from the release run of signoff/lna.toml on commit 717db83, at load code
+15. The iref voltages come from `signoff sim signoff/lna.toml pd_current --corner CORNER` on commit
+f5a5a46, before the load trim, whose lines do not touch the iref path, run once for each of tt,
+ss_hot, ss_cold and ff_cold. Each run also simulated the two
 85 C points of pd_current_hot on its corner's process, and the ss points at 85 C were the same from
-ss_hot and ss_cold, so the row now runs them from ss_hot alone. The release run gave the same
-figures. With the reference 20% high, the pin sinks 60 uA at 15.6 mV at ss_hot (the same
+ss_hot and ss_cold, so the row now runs them from ss_hot alone. With the reference 20% high, the pin sinks 60 uA at 15.6 mV at ss_hot (the same
 command with `--at iref_scale=1.2`).
 
-When pd falls, the core current settles within 2% of its final value in 597 ns or less at every
+When pd falls, the core current settles within 2% of its final value in 596 ns or less at every
 corner, mostly set by the Rg node at the input and by vg2.
 
 Trim procedure
@@ -211,6 +215,86 @@ once at 27 C and 1.8 V with trim/procedure.py:
 The untrimmed current sits 1% above 4 mA at the nominal reference, so a reference error of 20% in
 either direction is trimmed within the DAC's range. Core current against code, temperature and
 supply is plotted below.
+
+Load trim
+~~~~~~~~~
+
+The load across Ld is Rd0 (333 ohm at tt) in parallel with 31 equal poly units of 9.9 kohm, each
+switched at its vdd_core end by its own pfet of about 2.3 kohm. ltrim0 to ltrim4 switch the units
+in binary groups of 1, 2, 4, 8 and 16, so the load code is the number of units that are on, and S21
+falls at every step of the code. An off unit is no open circuit: its node keeps about 1.5 fF, so at
+2.44 GHz an off unit still loads d2 a little, and the figures below include it.
+
+Hold the load code at 15 (ltrim0 to ltrim3 high, ltrim4 low) in the current-trim mode. Code 15
+reproduces S21 of the fixed 243 ohm load of earlier releases at tt within 0.1 dB, and every row of
+this datasheet is signed there. A receiver that calibrates its gain through its own signal chain can
+step the code. The gain trim of a later release, which reads S21 with an on-chip detector, will step
+it towards a fixed target of 15.65 dB at 27 C and 1.8 V. That target lies in the middle of the
+window that every process and passive corner reaches with 0.3 dB to spare at both ends of the code.
+
+The bench load_trim runs the current trim at 27 C and 1.8 V, then steps the load code from 0 to 31
+by alterparam in one ngspice session and reads S21 at 2.44 GHz on the whole extracted macro. Its
+rows are load_trim_step (the largest fall between adjacent codes, at most 0.2 dB),
+load_trim_monotonic (the smallest fall, above 0 dB) and load_trim_reach (S21 at code 0 at least
+0.3 dB above the target and at code 31 at least 0.3 dB below it, the smaller margin given). The
+corner names give the process and the passives, and every run is at 27 C and 1.8 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, reference
+     - S21, code 0
+     - S21, code 15
+     - S21, code 31
+     - Largest step
+     - Smallest step
+     - Reach
+   * - tt, iref x0.8
+     - 17.25 dB
+     - 15.39 dB
+     - 13.85 dB
+     - 0.137 dB
+     - 0.089 dB
+     - 1.60 dB
+   * - tt, iref x1.2
+     - 17.25 dB
+     - 15.38 dB
+     - 13.84 dB
+     - 0.137 dB
+     - 0.089 dB
+     - 1.60 dB
+   * - ss_cold, iref x0.8
+     - 18.54 dB
+     - 16.70 dB
+     - 15.19 dB
+     - 0.135 dB
+     - 0.087 dB
+     - 0.46 dB
+   * - ss_cold, iref x1.2
+     - 18.54 dB
+     - 16.70 dB
+     - 15.19 dB
+     - 0.136 dB
+     - 0.087 dB
+     - 0.46 dB
+   * - ff_cold, iref x0.8
+     - 16.14 dB
+     - 14.25 dB
+     - 12.66 dB
+     - 0.139 dB
+     - 0.091 dB
+     - 0.49 dB
+   * - ff_cold, iref x1.2
+     - 16.10 dB
+     - 14.20 dB
+     - 12.60 dB
+     - 0.140 dB
+     - 0.092 dB
+     - 0.45 dB
+
+.. figure:: datasheet_load_trim.png
+
+   S21 at 2.44 GHz against the load code after the current trim, at 27 C and 1.8 V.
 
 Linearity
 ~~~~~~~~~
@@ -247,12 +331,12 @@ own damped decoupling and gives the input stage its own ground pin:
 - vss_in carries the ground end of Ls and the return of the replica's source bank. The follower,
   the bias and the decoupling return on vss. Give each its own bondwire.
 - Ls stays 1.4 nH. The bondwire of vss_in and the shared ground path of the package add to it, so
-  S21 in a package is about 2.4 dB under the ideal figure (12.90 against 15.31 dB at tt). Do not shorten Ls to make up for it,
+  S21 in a package is about 2.6 dB under the ideal figure (12.76 against 15.37 dB at tt, load code 15). Do not shorten Ls to make up for it,
   because the replica's source bank copies the DC drop of the 1.4 nH coil.
 
 The bench package (benches/package.sp with benches/package.inc) places the whole extracted macro in
-this package model after the trim, and steps the 12 cases of the model by alterparam in one ngspice
-session per corner:
+this package model after the trim, and steps the 12 cases of the model at load codes 15, 0 and 31 by
+alterparam in one ngspice session per corner:
 
 .. list-table::
    :header-rows: 1
@@ -271,8 +355,9 @@ session per corner:
      - on the macro's vss, because the mixer is on the same die
 
 The rows take K and abs(delta) from 0.1 to 10 GHz (200 points a decade from 0.3 to 3 GHz) over
-every case, S11, S21 and NF at 1 nH and 0.3 nH with both couplings, and the peak supply impedance
-of each supply pin at 1 nH against sqrt(L/C) of the bondwire and the pin's 53 pF (4.34 ohm):
+every case and load code, S11, S21 and NF at 1 nH and 0.3 nH with both couplings at the three load
+codes, and the peak supply impedance of each supply pin at 1 nH against sqrt(L/C) of the bondwire
+and the pin's 53 pF (4.34 ohm), at load code 15:
 
 .. list-table::
    :header-rows: 1
@@ -285,36 +370,39 @@ of each supply pin at 1 nH against sqrt(L/C) of the bondwire and the pin's 53 pF
      - S21
      - NF
    * - tt
-     - 1.91
+     - 1.62
      - 0.977
-     - 1.68
-     - -18.5 dB
-     - 12.90 dB
-     - 3.36 dB
+     - 1.69
+     - -18.3 dB
+     - 11.43 dB
+     - 3.57 dB
    * - ss_hot
-     - 1.89
+     - 1.61
      - 0.976
      - 1.71
-     - -19.3 dB
-     - 13.69 dB
-     - 3.91 dB
+     - -18.9 dB
+     - 12.27 dB
+     - 4.09 dB
    * - ss_cold
-     - 1.66
+     - 1.42
      - 0.976
      - 1.68
-     - -18.2 dB
-     - 14.02 dB
-     - 2.73 dB
+     - -17.7 dB
+     - 12.57 dB
+     - 2.90 dB
    * - ff_cold
-     - 1.51
+     - 1.37
      - 0.978
      - 1.89
-     - -14.8 dB
-     - 12.57 dB
-     - 2.60 dB
+     - -14.5 dB
+     - 11.07 dB
+     - 2.81 dB
 
 The limits are K above 1, abs(delta) below 1, a peak of at most 2 (a supply resonance Q of at most
-2), S11 at most -7 dB, S21 at least 11 dB and NF at most 4.5 dB. The least K lies near the supply
+2), S11 at most -7 dB, S21 at least 11 dB and NF at most 4.5 dB. The least K falls at load code 0, where the
+gain is highest, and the least S21 and the most NF at code 31. Code 31 at ff_cold (11.07 dB) is the
+closest to a limit, although no trim takes a fast part there. At load code 15 the package gives
+12.53 dB at ff_cold and 3.96 dB of NF at ss_hot. The least K lies near the supply
 resonance at 0.5 to 0.6 GHz or, with coupling, near 1 to 2 GHz. With 10 pF of undamped decoupling on
 vdd_core, none on vdd and Ls on vss, a hand deck with the same package gave K down to -29.6 at tt.
 
@@ -344,7 +432,7 @@ for receiver simulations and long records. It stands in for the macro with its f
    * - iref
      - real
      - current into the pin, A
-   * - trim0 to trim3, pd
+   * - trim0 to trim3, pd, ltrim0 to ltrim4
      - logic
      - as on the macro
    * - vdd_core, vdd, vss
@@ -372,12 +460,15 @@ The model follows the circuit:
   48.7 ohm (the mixer input at 2.44 GHz). The output is Vclip tanh(u / Vclip), where u is the core's
   g v + a3' v^3 on the band-filtered input v. a3' is chosen so that the third-order term of the
   whole is a3 g / G, and IIP3 stays the same over the codes.
-- pd high, an unknown pd or trim bit, or vdd or vdd_core under 1.6 V gives rfout = 0 at once.
+- The load code c on ltrim0 to ltrim4 scales the gain by (1 + s x 15) / (1 + s x c), where s is
+  the conductance of one load unit over that of the code-0 load. The band keeps its Q at every
+  code, and IIP3 referred to the input stays the same.
+- pd high, an unknown pd, trim or ltrim bit, or vdd or vdd_core under 1.6 V gives rfout = 0 at once.
 
 Every parameter comes from the linearity bench at each corner, on the schematic with the macro's
 wiring: G and a3 from the staircase fit, Iref and Isink from an operating point at the trim code, k
-and n from the current and .sp S21 at codes 0 and 15, f0 and Q from .sp S21 at 2.0, 2.44 and
-3.0 GHz, and td and tau from the 50% time and the 2% settling time of a power-up transient. The
+and n from the current and .sp S21 at codes 0 and 15, s from .sp S21 at load codes 0, 15 and 31, f0
+and Q from .sp S21 at 2.0, 2.44 and 3.0 GHz, and td and tau from the 50% time and the 2% settling time of a power-up transient. The
 bench writes them to fit.json in its run folder (model_k_untrimmed and so on), and you pass them to
 the model as its parameters. k is read at the corner's own supply and temperature, so it differs
 from the untrimmed k of the trim, which is read at 27 C and 1.8 V. The release run gave:
@@ -405,22 +496,22 @@ from the untrimmed k of the trim, which is read at 27 C and 1.8 V. The release r
      - 3.954 mA
    * - G
      - GAIN_REF
-     - 15.29 dB
-     - 16.37 dB
-     - 16.83 dB
-     - 14.93 dB
+     - 15.36 dB
+     - 16.45 dB
+     - 16.91 dB
+     - 15.02 dB
    * - n
      - GAIN_EXPONENT
-     - 0.350
-     - 0.368
-     - 0.328
-     - 0.317
+     - 0.347
+     - 0.366
+     - 0.327
+     - 0.313
    * - a3
      - A3
-     - -193 /V2
-     - -312 /V2
-     - -338 /V2
-     - -188 /V2
+     - -224 /V2
+     - -367 /V2
+     - -346 /V2
+     - -197 /V2
    * - Vclip
      - CLIP_V
      - 0.333 V
@@ -429,16 +520,22 @@ from the untrimmed k of the trim, which is read at 27 C and 1.8 V. The release r
      - 0.358 V
    * - f0
      - BAND_HZ
-     - 2.492 GHz
-     - 2.596 GHz
-     - 2.551 GHz
-     - 2.409 GHz
+     - 2.375 GHz
+     - 2.427 GHz
+     - 2.401 GHz
+     - 2.338 GHz
    * - Q
      - BAND_Q
-     - 1.24
-     - 1.29
-     - 1.27
-     - 1.26
+     - 1.41
+     - 1.49
+     - 1.47
+     - 1.40
+   * - s
+     - LOAD_STEP
+     - 0.0155
+     - 0.0149
+     - 0.0152
+     - 0.0164
    * - td
      - ENABLE_DELAY
      - 401 ns
@@ -453,7 +550,7 @@ from the untrimmed k of the trim, which is read at 27 C and 1.8 V. The release r
      - 25.6 ns
 
 G is given in dB (20 log10 of GAIN_REF), and a3 refers to rfin. The parameters are rounded here,
-and fit.json holds them in full. The resonator's Q near 1.2 comes from the input match and the
+and fit.json holds them in full. The resonator's Q near 1.4 comes from the input match and the
 tuned load together, which the band's single resonator stands for.
 
 The same bench checks the model against the transistors at every corner. The rows are given in
@@ -469,20 +566,25 @@ the table of electrical characteristics:
    * - model_s21
      - S21 at the trim code against .sp on the extracted macro
      - 0.5 dB
-     - 0.050 dB (ss_cold)
+     - 0.024 dB (ss_cold)
    * - model_code_s21
      - S21 at codes 0, 7 and 15, and at iref 0.8 and 1.2 with the extracted macro's code, against
        .sp on the extracted macro
      - 0.5 dB
-     - 0.064 dB (ss_hot)
+     - 0.094 dB (ss_hot)
+   * - model_load_s21
+     - S21 at load codes 0, 15 and 31 at the extracted macro's code, against .sp on the extracted
+       macro
+     - 0.5 dB
+     - 0.081 dB (ss_cold)
    * - model_band
      - S21 at 2.0 and 3.0 GHz against .sp on the extracted macro
      - 1 dB
-     - 0.063 dB (ss_cold)
+     - 0.065 dB (ss_hot)
    * - model_p1db
      - input 1 dB compression point against the transistors' sweep
      - 1 dB
-     - 0.83 dB (ff_cold)
+     - 0.85 dB (ff_cold)
    * - model_settle
      - core current within 2% after pd falls, against the power-up run of the extracted macro
      - 10%
@@ -508,7 +610,7 @@ sets.
 Noise
 -----
 
-NF is 2.85 dB at tt and 3.33 dB at ss_hot, the worst corner, over 2.40 to 2.48 GHz. The table
+NF is 2.80 dB at tt and 3.28 dB at ss_hot, the worst corner, over 2.40 to 2.48 GHz. The table
 splits F - 1 by part at 2.48 GHz, where F is worst over the band, on the whole extracted macro after
 the trim. M1, Lg and M1's gate resistance take two thirds of it. The resistive parts that a design
 change could remove (M1's gate resistance, Rd and the bias devices) take about a quarter at tt.
@@ -589,20 +691,20 @@ this source. The s_params bench prints the worst S22 over 2.40 to 2.48 GHz and t
      - S22, worst over 2.40 to 2.48 GHz
      - S12, worst over 0.1 to 10 GHz
    * - tt
-     - -3.33 dB (2.40 GHz)
-     - -46.8 dB (6.3 GHz)
+     - -3.46 dB (2.40 GHz)
+     - -48.2 dB (6.3 GHz)
    * - ss_hot
-     - -3.89 dB (2.40 GHz)
-     - -47.8 dB (6.0 GHz)
+     - -4.10 dB (2.40 GHz)
+     - -49.2 dB (6.0 GHz)
    * - ss_cold
-     - -3.38 dB (2.40 GHz)
-     - -47.7 dB (6.0 GHz)
+     - -3.54 dB (2.40 GHz)
+     - -49.1 dB (6.0 GHz)
    * - ff_cold
-     - -2.41 dB (2.40 GHz)
-     - -48.9 dB (6.6 GHz)
+     - -2.48 dB (2.40 GHz)
+     - -50.2 dB (6.6 GHz)
 
 These are the figures of the release run at the nominal reference. At iref 0.8 and 1.2 they move
-by less than 0.01 dB in S22 and 0.4 dB in S12.
+by less than 0.02 dB in S22 and 0.3 dB in S12.
 
 Layout views
 ------------
@@ -718,11 +820,12 @@ Verification
 `make test` runs the unit tests, the model testbench in Icarus, the current-density check of the
 drawn paths, Magic's antenna check of every drawn cell and the macro, and `signoff run` on the five
 configurations of signoff/. The lef check of signoff/lna_macro.toml compares the macro's LEF with
-its layout. Three planted circuit faults are checked there: a half-width vsf mirror device in the
-bias schematic must fail model_s21, Rd wired to vss in the macro's schematic and layout must fail the
-supply current, and the vdd_core damping resistors shorted in the macro's schematic and layout must
-fail package_zsupply. Three layout faults are checked as well: M1B's gates on g1's via stacks must
+its layout. Four planted circuit faults are checked there: a half-width vsf mirror device in the
+bias schematic must fail model_s21, Rd0 wired to vss in the macro's schematic and layout must fail
+the power-down current, the vdd_core damping resistors shorted in the macro's schematic and layout
+must fail package_zsupply, and one unit of ltrim4's group switched by ltrim3 in the macro's
+schematic and layout must fail load_trim_monotonic. Three layout faults are checked as well: M1B's gates on g1's via stacks must
 fail LVS of lna_core, a single cut on the vg1 stub of lna_bias must fail the current-density check,
 and lna_bias without the trim0 antenna diode must fail `make antenna`. Every trim line ends in the
-kit's antenna diode beside its last switch. The crossings of the corners are
+kit's antenna diode beside its last switch, and every load-trim line beside its inverter. The crossings of the corners are
 run with `make crossings` and recorded in crossings.rst.

@@ -14,29 +14,29 @@
      - Run
    * - s21
      - at least 11 dB
-     - 15.33
-     - 16.42
-     - 16.89
-     - 14.96
-     - 14.96
+     - 15.38
+     - 16.48
+     - 16.94
+     - 15.04
+     - 15.04
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - s11
      - at most -7 dB
-     - -14.67
-     - -16.21
-     - -15.57
-     - -12.72
-     - -12.72
+     - -15.44
+     - -17.21
+     - -16.55
+     - -13.17
+     - -13.17
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - k_min
      - at least 1
-     - 21.65
-     - 20.4
-     - 19.19
-     - 27.5
-     - 19.19
+     - 27.66
+     - 27.2
+     - 25.25
+     - 33.74
+     - 25.25
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - delta_max
@@ -50,29 +50,29 @@
      - ``signoff run signoff/lna.toml``
    * - nf
      - at most 4.5 dB
-     - 2.779
-     - 3.257
-     - 2.161
-     - 2.093
-     - 3.257
+     - 2.803
+     - 3.284
+     - 2.182
+     - 2.108
+     - 3.284
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - iip3
      - at least -12 dBm
-     - -3.968
-     - -5.512
-     - -5.627
-     - -4.028
-     - -5.627
+     - -4.568
+     - -6.168
+     - -5.684
+     - -4.182
+     - -6.168
      - model, a1 and a3 from the schematic sweep
      - ``signoff run signoff/lna.toml``
    * - model_s21
      - at most 0.5 dB
-     - 0.03294
-     - 0.03984
-     - 0.05022
-     - 0.02866
-     - 0.05022
+     - 0.01329
+     - 0.01158
+     - 0.02381
+     - 0.01701
+     - 0.02381
      - model against the extracted macro
      - ``signoff run signoff/lna.toml``
    * - core_current
@@ -86,11 +86,11 @@
      - ``signoff run signoff/lna.toml``
    * - core_current_mismatch
      - 3.84 to 4.16 mA
-     - 3.93
+     - 4.054
      - not run
      - not run
      - not run
-     - 3.93
+     - 4.054
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - supply_current
@@ -113,38 +113,38 @@
      - ``signoff run signoff/lna.toml``
    * - function_tt
      - at least 11 dB
-     - 15.31
+     - 15.36
      - not run
      - not run
      - not run
-     - 15.31
+     - 15.36
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - function
      - at least 11 dB
-     - 15.31
-     - 16.4
-     - 16.87
-     - 14.95
-     - 14.95
+     - 15.36
+     - 16.46
+     - 16.92
+     - 15.03
+     - 15.03
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - s21_stretch (stretch)
      - at least 14 dB
-     - 15.31
+     - 15.37
      - not run
      - not run
      - not run
-     - 15.31
+     - 15.37
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - nf_stretch (stretch)
      - at most 3.5 dB
-     - 2.779
+     - 2.803
      - not run
      - not run
      - not run
-     - 2.779
+     - 2.803
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - trim_agreement
@@ -158,11 +158,11 @@
      - ``signoff run signoff/lna.toml``
    * - untrimmed_k_mismatch
      - at most 0.01666
-     - 0.01224
+     - 0.01369
      - not run
      - not run
      - not run
-     - 0.01224
+     - 0.01369
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - untrimmed_k_process
@@ -176,65 +176,101 @@
      - ``signoff run signoff/lna.toml``
    * - pd_current
      - at most 1 uA
-     - 0.0009085
-     - 0.002498
-     - 0.0004393
-     - 0.0007126
-     - 0.002498
+     - 0.001877
+     - 0.005556
+     - 0.00045
+     - 0.0008591
+     - 0.005556
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - pd_current_hot
      - at most 1 uA
-     - 0.01006
-     - 0.00308
+     - 0.03233
+     - 0.007133
      - not run
-     - 0.05066
-     - 0.05066
+     - 0.1787
+     - 0.1787
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - model_code_s21
      - at most 0.5 dB
-     - 0.06434
-     - 0.06435
-     - 0.04897
-     - 0.06373
-     - 0.06435
+     - 0.08499
+     - 0.09389
+     - 0.06526
+     - 0.07736
+     - 0.09389
      - model against the extracted macro
+     - ``signoff run signoff/lna.toml``
+   * - model_load_s21
+     - at most 0.5 dB
+     - 0.06218
+     - 0.07689
+     - 0.0811
+     - 0.05093
+     - 0.0811
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - model_band
      - at most 1 dB
-     - 0.04588
-     - 0.05465
-     - 0.06342
-     - 0.03507
-     - 0.06342
+     - 0.03905
+     - 0.06518
+     - 0.05567
+     - 0.03057
+     - 0.06518
      - model against the extracted macro
      - ``signoff run signoff/lna.toml``
    * - model_p1db
      - at most 1 dB
-     - 0.1625
-     - 0.2318
-     - 0.006094
-     - 0.833
-     - 0.833
+     - 0.1575
+     - 0.1438
+     - 0.128
+     - 0.8476
+     - 0.8476
      - model against the schematic sweep
      - ``signoff run signoff/lna.toml``
    * - model_settle
      - at most 0.1
-     - 0.002181
-     - 0.001423
-     - 0.001222
-     - 0.00457
-     - 0.00457
+     - 0.002224
+     - 0.001437
+     - 0.001291
+     - 0.004556
+     - 0.004556
      - model against the extracted macro
+     - ``signoff run signoff/lna.toml``
+   * - load_trim_step
+     - at most 0.2 dB
+     - 0.1371
+     - not run
+     - 0.1355
+     - 0.1402
+     - 0.1402
+     - extracted macro
+     - ``signoff run signoff/lna.toml``
+   * - load_trim_monotonic
+     - at least 0.001 dB
+     - 0.0887
+     - not run
+     - 0.087
+     - 0.0911
+     - 0.087
+     - extracted macro
+     - ``signoff run signoff/lna.toml``
+   * - load_trim_reach
+     - at least 0.3 dB
+     - 1.597
+     - not run
+     - 0.4614
+     - 0.4476
+     - 0.4476
+     - extracted macro
      - ``signoff run signoff/lna.toml``
    * - package_k
      - at least 1
-     - 1.911
-     - 1.886
-     - 1.656
-     - 1.508
-     - 1.508
+     - 1.618
+     - 1.611
+     - 1.418
+     - 1.368
+     - 1.368
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - package_delta
@@ -248,73 +284,73 @@
      - ``signoff run signoff/lna.toml``
    * - package_zsupply
      - at most 2
-     - 1.684
-     - 1.707
+     - 1.687
+     - 1.706
      - 1.676
-     - 1.888
-     - 1.888
+     - 1.892
+     - 1.892
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - package_s11
      - at most -7 dB
-     - -18.51
-     - -19.31
-     - -18.16
-     - -14.75
-     - -14.75
+     - -18.26
+     - -18.88
+     - -17.7
+     - -14.49
+     - -14.49
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - package_s21
      - at least 11 dB
-     - 12.9
-     - 13.69
-     - 14.02
+     - 11.43
+     - 12.27
      - 12.57
-     - 12.57
+     - 11.07
+     - 11.07
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - package_nf
      - at most 4.5 dB
-     - 3.356
-     - 3.91
-     - 2.731
-     - 2.597
-     - 3.91
+     - 3.571
+     - 4.092
+     - 2.896
+     - 2.81
+     - 4.092
      - extracted macro
      - ``signoff run signoff/lna.toml``
    * - core_s11
      - at most -7 dB
-     - -14.67
-     - -16.2
-     - -15.57
-     - -12.74
-     - -12.74
+     - -15.18
+     - -16.88
+     - -16.24
+     - -13.04
+     - -13.04
      - extracted core
      - ``signoff run signoff/lna_core.toml``
    * - dac_steps
      - at most 0.5
      - 0.292
-     - 0.0104
-     - 0.168
-     - 0.3139
-     - 0.3139
+     - 0.0103
+     - 0.1679
+     - 0.3138
+     - 0.3138
      - extracted bias
      - ``signoff run signoff/lna_bias.toml``
    * - follower_s21
      - at least 11 dB
-     - 14.94
-     - 16.03
-     - 16.49
-     - 14.6
-     - 14.6
+     - 15.13
+     - 16.29
+     - 16.71
+     - 14.74
+     - 14.74
      - extracted follower
      - ``signoff run signoff/lna_sf.toml``
    * - macro_s11
      - at most -7 dB
-     - -14.67
-     - -16.21
-     - -15.57
-     - -12.72
-     - -12.72
+     - -15.44
+     - -17.21
+     - -16.55
+     - -13.17
+     - -13.17
      - extracted macro
      - ``signoff run signoff/lna_macro.toml``

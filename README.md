@@ -32,43 +32,49 @@ its own bondwire (see Package).
 ## Results
 
 Every row of the LNA is simulated on the whole macro extracted by Magic (capacitance only), with the
-lumped coils and M1's gate-resistance estimate outside it. The figures below come from the release
-runs of 2026-12-23: `signoff run signoff/lna.toml --release` over the four corners on commit
-1a99890, and the same for the four drawn cells' own configurations (lna_core, lna_bias, lna_sf and
-lna_macro) on commit 9db7c10. All five ended with SIGNOFF PASS. doc/datasheet.rst gives every row
-at every corner.
+lumped coils and M1's gate-resistance estimate outside it, and with the load trim at its default
+code 15. The figures below come from the release runs of 2026-12-23: `signoff run
+signoff/lna.toml --release` over the four corners, and the same for the four drawn cells' own
+configurations (lna_core, lna_bias, lna_sf and lna_macro), all on commit 717db83. All five ended
+with SIGNOFF PASS. doc/datasheet.rst gives every row at every corner.
 
 | Row | Specification | tt | Worst | Worst at | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, iref 0.8 to 1.2 | at least 11 dB | 15.14 to 15.17 dB | 14.79 dB | ff_cold | extracted macro | s_params |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -13.31 dB | -11.79 dB | ff_cold | extracted macro | s_params |
-| Rollett K, 0.1 to 10 GHz | above 1 | 22.0 | 19.5 | ss_cold | extracted macro | s_params |
+| S21 at 2.44 GHz, iref 0.8 to 1.2 | at least 11 dB | 15.38 to 15.39 dB | 15.04 dB | ff_cold | extracted macro | s_params |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -15.44 dB | -13.17 dB | ff_cold | extracted macro | s_params |
+| Rollett K, 0.1 to 10 GHz | above 1 | 27.7 | 25.3 | ss_cold | extracted macro | s_params |
 | abs(delta), 0.1 to 10 GHz | below 1 | 0.978 | 0.978 | ff_cold | extracted macro | s_params |
-| NF, 2.40 to 2.48 GHz | at most 4.5 dB | 2.85 dB | 3.33 dB | ss_hot | extracted macro | noise |
+| NF, 2.40 to 2.48 GHz | at most 4.5 dB | 2.80 dB | 3.28 dB | ss_hot | extracted macro | noise |
 | Core current after trim, iref 0.8 to 1.2, 27 C | 3.84 to 4.16 mA | 3.980 to 4.007 mA | 4.035 mA | ss_cold | extracted macro | trim |
-| Core current after trim, 10 mismatch samples | 3.84 to 4.16 mA | 3.949 to 4.075 mA | 4.075 mA | tt | extracted macro | trim |
+| Core current after trim, 10 mismatch samples | 3.84 to 4.16 mA | 3.950 to 4.054 mA | 4.054 mA | tt | extracted macro | trim |
 | Supply current, vdd and vdd_core | at most 13 mA | 12.69 mA | | | extracted macro | power_up |
-| Settling after pd falls, to 2% | at most 1 us | 531 ns | 597 ns | ss_cold | extracted macro | power_up |
-| Gain, 2.44 GHz tone in transient | at least 11 dB | 15.14 dB | 14.78 dB | ff_cold | extracted macro | function |
-| Supply current with pd high, own row pd_current | at most 1 uA | 0.9 nA | 2.5 nA | ss_hot | extracted macro | pd_current |
-| The same at 85 C, 1.7 and 1.9 V, own row pd_current_hot | at most 1 uA | 10.1 nA | 50.7 nA | ff, 1.9 V | extracted macro | pd_current |
-| IIP3, two-tone run of the model | at least -12 dBm | -3.67 dBm | -5.27 dBm | ss_cold | model, a1 and a3 from the schematic | linearity |
-| Model S21 against .sp on the transistors | at most 0.5 dB | 0.037 dB | 0.054 dB | ss_cold | model against the extracted macro | linearity |
-| Model S21 at codes 0, 7, 15 and iref 0.8, 1.2, own row model_code_s21 | at most 0.5 dB | 0.061 dB | 0.061 dB | ff_cold | model against the extracted macro | linearity |
-| Model S21 at 2.0 and 3.0 GHz, own row model_band | at most 1 dB | 0.046 dB | 0.064 dB | ss_cold | model against the extracted macro | linearity |
-| Model input P1dB, own row model_p1db | at most 1 dB | 0.12 dB | 0.85 dB | ff_cold | model against the schematic sweep | linearity |
-| Model settling after pd falls, own row model_settle | at most 10% | 0.22% | 0.45% | ff_cold | model against the extracted macro | linearity |
-| S11 of the block row macro_s11 | at most -7 dB | -13.31 dB | -11.79 dB | ff_cold | extracted macro | macro_match |
-| S11 of the block row core_s11 | at most -7 dB | -13.31 dB | -11.80 dB | ff_cold | extracted core | core_match |
+| Settling after pd falls, to 2% | at most 1 us | 531 ns | 596 ns | ss_cold | extracted macro | power_up |
+| Gain, 2.44 GHz tone in transient | at least 11 dB | 15.36 dB | 15.03 dB | ff_cold | extracted macro | function |
+| Supply current with pd high, own row pd_current | at most 1 uA | 1.9 nA | 5.6 nA | ss_hot | extracted macro | pd_current |
+| The same at 85 C, 1.7 and 1.9 V, own row pd_current_hot | at most 1 uA | 24.3 to 32.3 nA | 178.7 nA | ff, 1.9 V | extracted macro | pd_current |
+| IIP3, two-tone run of the model | at least -12 dBm | -4.57 dBm | -6.17 dBm | ss_hot | model, a1 and a3 from the schematic | linearity |
+| Model S21 against .sp on the transistors | at most 0.5 dB | 0.013 dB | 0.024 dB | ss_cold | model against the extracted macro | linearity |
+| Model S21 at codes 0, 7, 15 and iref 0.8, 1.2, own row model_code_s21 | at most 0.5 dB | 0.085 dB | 0.094 dB | ss_hot | model against the extracted macro | linearity |
+| Model S21 at load codes 0, 15, 31, own row model_load_s21 | at most 0.5 dB | 0.062 dB | 0.081 dB | ss_cold | model against the extracted macro | linearity |
+| Model S21 at 2.0 and 3.0 GHz, own row model_band | at most 1 dB | 0.039 dB | 0.065 dB | ss_hot | model against the extracted macro | linearity |
+| Model input P1dB, own row model_p1db | at most 1 dB | 0.16 dB | 0.85 dB | ff_cold | model against the schematic sweep | linearity |
+| Model settling after pd falls, own row model_settle | at most 10% | 0.22% | 0.46% | ff_cold | model against the extracted macro | linearity |
+| Largest load-trim step, own row load_trim_step | at most 0.2 dB | 0.137 dB | 0.140 dB | ff_cold | extracted macro | load_trim |
+| Smallest load-trim step, own row load_trim_monotonic | above 0 dB | 0.089 dB | 0.087 dB | ss_cold | extracted macro | load_trim |
+| Margin of the 15.65 dB target, own row load_trim_reach | at least 0.3 dB | 1.60 dB | 0.45 dB | ff_cold | extracted macro | load_trim |
+| S11 of the block row macro_s11 | at most -7 dB | -15.44 dB | -13.17 dB | ff_cold | extracted macro | macro_match |
+| S11 of the block row core_s11 | at most -7 dB | -15.18 dB | -13.04 dB | ff_cold | extracted core | core_match |
 | DAC step error, row dac_steps | at most 0.5 LSB | 0.29 LSB | 0.31 LSB | ff_cold | extracted bias | dac |
-| S21 of the block row follower_s21 | at least 11 dB | 14.89 dB | 14.55 dB | ff_cold | extracted follower | follower_gain |
+| S21 of the block row follower_s21 | at least 11 dB | 15.13 dB | 14.74 dB | ff_cold | extracted follower | follower_gain |
+
+The load-trim rows run at 27 C and 1.8 V at tt, ss_cold and ff_cold, with iref 0.8 and 1.2.
 
 NF is taken with a noiseless source resistor as F = 1 + inoise^2 / (4 k 290 K 50 ohm), because a
 resistor's own temperature setting gives the wrong noise temperature in ngspice 45.
 
-The stretch rows read S21 15.14 dB (at least 14 dB) and NF 2.85 dB (at most 3.5 dB) at tt. The own
+The stretch rows read S21 15.37 dB (at least 14 dB) and NF 2.80 dB (at most 3.5 dB) at tt. The own
 rows of the bias read an untrimmed k of 1.004 to 1.011 over tt, ss_cold and ff_cold (0.99 to 1.03),
-a mismatch spread of k of 1.50% sigma over 30 samples (at most 1.67%), and equal codes from the
+a mismatch spread of k of 1.37% sigma over 30 samples (at most 1.67%), and equal codes from the
 production procedure and the plain-deck search.
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -40 C) and ff_cold
@@ -88,11 +94,12 @@ model/lna.sv is a real-number SystemVerilog model with the pins of lna, for a re
 simulation. rfin carries the incident wave of the 50 ohm source (half its open-circuit voltage), so
 rfout / rfin is S21. The core current follows iref, the code and the corner's untrimmed k, and
 rises after pd falls with a fitted delay and time constant. The gain follows the current by a law
-fitted at codes 0 and 15, a resonator gives the band, and a tanh at the follower's sink current
+fitted at codes 0 and 15, the load code scales it by a law fitted at load codes 0, 15 and 31, a
+resonator gives the band, and a tanh at the follower's sink current
 gives the clip. The linearity bench fits every parameter on the schematic at each corner
 (benches/model_fit.py), runs the model's self-checking testbench in Icarus with them, and checks the
-model against the transistors in the rows model_s21, model_code_s21, model_band, model_p1db and
-model_settle. doc/datasheet.rst gives the equations, the parameters of each corner and what the
+model against the transistors in the rows model_s21, model_code_s21, model_load_s21, model_band,
+model_p1db and model_settle. doc/datasheet.rst gives the equations, the parameters of each corner and what the
 model leaves out.
 
 ## Drawn cells
@@ -102,7 +109,7 @@ model leaves out.
 | lna_core | 2,562 um2 (65.3 um by 39.2 um) | 439 fF | layout/lna_core.tcl, doc/lna_core.png |
 | lna_bias | 32,849 um2 (309.8 um by 106.0 um) | 4,044 fF | layout/lna_bias.tcl, doc/lna_bias.png |
 | lna_sf | 780 um2 (50.2 um by 15.6 um) | 141 fF | layout/lna_sf.tcl, doc/lna_sf.png |
-| lna_macro | 140,906 um2 (406.8 um by 346.4 um) | 11,474 fF, the blocks' own included | layout/lna_macro.tcl, doc/lna_macro.png |
+| lna_macro | 140,902 um2 (406.8 um by 346.4 um) | 11,684 fF, the blocks' own included | layout/lna_macro.tcl, doc/lna_macro.png |
 
 The areas and wiring capacitances are the figures of the release runs of the cells' own
 configurations. The Magic run that draws lna_macro also writes its LEF abstract,
@@ -123,7 +130,10 @@ In lna_macro the MIM capacitors are arrays of equal units, because the kit's gen
 replica's source bank returns on its own met4 plate, which is the pin vss_in, so neither reference
 sees the replica's 1.5 mA or the follower's return. The core's substrate ring meets the vss trunk at
 its lower right corner. The decoupling fills a row above the capacitors: 42 MIM units on each supply
-with a row of 16 poly units to a met5 vss bar along the top edge. The bias nets are kept apart from the RF nets by
+with a row of 16 poly units to a met5 vss bar along the top edge. The load trim sits above the follower: one row of
+the 31 units between two dummies, each bit's units placed symmetrically about the row's middle, a
+row of their pfet switches in one n-well above them, and the five inverters with their antenna
+diodes at the row's right end. The bias nets are kept apart from the RF nets by
 grounded met3 and met4 shields.
 
 The kit's nfet model has no gate resistance and the extraction adds none, so the cell lna carries
@@ -132,7 +142,7 @@ stacks (`python3 benches/strap_resistance.py`). g1's wiring capacitance in the f
 lna_macro is 82.9 fF against a budget of 50 fF, of which 40 fF lies inside M1's groups (`make
 layout`, `signoff extract signoff/lna_macro.toml lna_macro`, then `python3
 benches/net_capacitance.py build/extracted/lna_macro.spice g1 --cell lna_macro`, on the commit that
-drew the met5 straps). The met4 straps before them held 114.8 fF at the same 5.7 ohm, and
+drew the met5 straps, and 80.9 fF on commit 717db83). The met4 straps before them held 114.8 fF at the same 5.7 ohm, and
 doc/notes/core_layout_g1_wiring_budget.rst gives both by neighbour net and why 50 fF is out of reach
 at this resistance. M3's estimate (7 ohm) cannot sit inside the extracted macro. A schematic run with
 and without it moves S21 by 0.01 dB and NF by 0.02 dB (doc/notes/follower_gate_resistance.rst).
@@ -176,9 +186,10 @@ benches/package.inc) places the whole extracted macro in a package model at its 
 
 The decks name the two references rfgnd and mixgnd. benches/board_ideal.inc ties both to node 0 for
 the specification's benches, and benches/package.inc ties mixgnd to vss. Ls stays 1.4 nH, so the
-package's ground path adds to it, and S21 in the package is about 2.4 dB under the ideal figure
-(12.90 against 15.31 dB at tt in the release run of signoff/lna.toml on commit 155d8dc).
-The bench trims once and steps the 12 package cases by alterparam in one ngspice session per corner.
+package's ground path adds to it, and S21 in the package is about 2.6 dB under the ideal figure
+(12.76 against 15.37 dB at tt at load code 15 in the release run of signoff/lna.toml on commit
+717db83). The bench trims once and steps the 12 package cases at load codes 15, 0 and 31 by
+alterparam in one ngspice session per corner.
 Its own rows are package_k and package_delta (every case), package_zsupply (the supply impedance at 1
 nH against sqrt(L/C) of the bondwire and the 53 pF on the pin) and package_s11, package_s21 and
 package_nf (1 nH and 0.3 nH, both couplings).
