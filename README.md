@@ -270,15 +270,15 @@ faults are caught as well: M1B's gates on g1's via stacks by LVS of lna_core, a 
 stub of lna_bias by the current-density check, and the trim0 antenna diode removed from lna_bias by
 `make antenna`. signoff/pending lists the open items, each with its reason.
 
-In a fresh clone of commit fee7de4 on this 8-core machine, with a copy of the lock beside it and
-an empty HOME, .ci/run took 25 min 22 s, of which `make test` took 1,517 s. The unit tests took 87 s.
-`make signoff` prints each configuration's time: signoff/lna.toml 845 s (471 s of rows, of which the
-package bench takes about a minute a corner, and 373 s for its three planted circuit faults),
-lna_core 18 s, lna_bias 282 s (238 s for its planted fault, which reruns the current-density check in
-a copy), lna_sf 12 s and lna_macro 62 s. Before the package bench, the clone of commit 6f18d79 took
-24 min 47 s, and the clone of b13712c 34 min 11 s, until the trim tester stopped repeating the
-plain-deck search on mismatch samples (no row reads that repeat) and `make current-density` ran its
-four corners side by side.
+In a fresh clone of commit 9455b06 on this 8-core machine, with a copy of the lock beside it and
+an empty HOME, .ci/run took 29 min 13 s, of which `make test` took 1,750 s. The unit tests took
+122 s. `make signoff` prints each configuration's time: signoff/lna.toml 1,087 s (620 s of rows, of
+which the package bench now steps three load codes and the load_trim bench all 32, and 466 s for its
+four planted circuit faults), lna_core 18 s, lna_bias 274 s (236 s for its planted fault, which
+reruns the current-density check in a copy), lna_sf 13 s and lna_macro 53 s. Before the load trim,
+the clone of commit fee7de4 took 25 min 22 s, that of 6f18d79 24 min 47 s, and that of b13712c
+34 min 11 s, until the trim tester stopped repeating the plain-deck search on mismatch samples (no
+row reads that repeat) and `make current-density` ran its four corners side by side.
 
 Design runs outside CI:
 
