@@ -6,14 +6,13 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
+# The current-trim mode runs at the load-trim bench's default code, where GAIN_REF is read
+from benches.load_trim import CODES as LOAD_CODES, DEFAULT_CODE as DEFAULT_LOAD_CODE
+
 TARGET_CURRENT = 4e-3
 RATIO_BASE = 0.80
 RATIO_STEP = 0.032
 CODES = range(16)
-
-# The current-trim mode runs at load code 15, where GAIN_REF is read
-LOAD_CODES = range(32)
-DEFAULT_LOAD_CODE = 15
 
 TONE_HZ = 2.44e9
 BAND_LOW_HZ = 2.0e9

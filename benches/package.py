@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+import load_trim
 import stability
 
 SUPPLIES_H = (0.5e-9, 1e-9, 3e-9)
@@ -17,7 +18,7 @@ CASES = [(supply, ground, coupling) for supply in SUPPLIES_H for ground in GROUN
 PIECES = ("low", "mid", "high")
 
 # Load codes of the stability, band and noise cases, the default code first
-LOAD_CODES = (15, 0, 31)
+LOAD_CODES = (load_trim.DEFAULT_CODE, 0, 31)
 
 # Decoupling of each supply pin: 42 MIM units of 25 um at the kit's nominal 2 fF/um2 and 0.15 um of edge growth
 DECOUPLING_F = 42 * 2e-15 * (25 + 0.15) ** 2

@@ -289,11 +289,11 @@ Findings
      - serious
      - Rd0 and 31 equal poly units (0.35 by 9 um, 9.9 kohm at tt) in five binary groups on ltrim0 to
        ltrim4, each unit with its own pfet (1.5 um, about 2.3 kohm on at tt) at its vdd_core end,
-       drawn and extracted with the off branches. Steps of 0.09 to 0.14 dB and a range of 3.35 to
-       3.50 dB on the whole extracted macro.
+       drawn and extracted with the off branches. Steps of 0.087 to 0.140 dB and a range of 3.35
+       to 3.50 dB on the whole extracted macro (release run of signoff/lna.toml on commit 717db83).
      - Rows load_trim_step, load_trim_monotonic and load_trim_reach (bench load_trim at tt, ss_cold
        and ff_cold, iref 0.8 and 1.2, 27 C and 1.8 V), the fault load_unit_on_wrong_bit and
-       tests/test_load_trim.py. Worst figures in the release run of signoff/lna.toml.
+       tests/test_load_trim.py.
    * - 35
      - A detector read with the tone on alone is off by several dB, from the offset of its twin and
        the spread of its law's slope.
@@ -310,7 +310,8 @@ Findings
      - serious
      - Rd0 is 333 ohm at tt (5.73 by 4.6 um), so code 0 sits about 1.9 dB above the fixed 243 ohm load's
        gain at ff with passives low. The current-trim mode holds load code 15, which gives 15.37 dB
-       at tt against 15.31 dB with the fixed load, and the gain-trim target is 15.65 dB, the middle
+       at tt (release run on 717db83) against 15.31 dB with the fixed load (`signoff sim
+       signoff/lna.toml s_params --corner tt` on 2314611), and the gain-trim target is 15.65 dB, the middle
        of the window that every corner reaches with 0.3 dB to spare.
      - Row load_trim_reach, the stretch row s21_stretch at the default code, and the package rows
        at load codes 0, 15 and 31 (note load_trim_range_package).

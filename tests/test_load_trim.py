@@ -87,6 +87,8 @@ def test_target_and_default_code():
     assert f".param load_code={load_trim.DEFAULT_CODE}\n" in pins
     package = (ROOT / "benches" / "package.sp").read_text()
     assert f"foreach package_load {load_trim.DEFAULT_CODE} 0 31\n" in package
+    assert package.count("alterparam load_code=") == 2
+    assert f"alterparam load_code={load_trim.DEFAULT_CODE}\n" in package
 
 
 def test_lines_in_any_order():

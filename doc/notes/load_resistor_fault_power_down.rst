@@ -21,4 +21,6 @@ Fix
 
 The fault is aimed at the row pd_current, which reads the supply current with pd high at every
 corner and fails at once on several milliamperes. The row supply_current still fails on the same
-slip, but its bench cannot finish.
+slip, but its bench cannot finish. The run above was `signoff sim signoff/lna.toml power_up --corner
+tt` in a copy of commit 93084ff with the patch applied, and the release run on commit 717db83
+caught the fault through pd_current.

@@ -5,7 +5,7 @@ Symptom
 -------
 
 The first sizing (Rd0 5.73 by 4.2 um, units 0.35 by 8 um, target 15.1 dB) met the load-trim rows
-in hand decks on the extracted macro with ideal-wired units (S21 15.66 dB at code 0 at ff and
+in hand decks on the extracted macro of commit 2314611 with ideal-wired units added to it (S21 15.66 dB at code 0 at ff and
 14.59 dB at code 31 at ss, 27 C). With the package bench stepping codes 0 and 31 as well, S21 at
 code 31 in the package read 10.87 dB at ff_cold on the schematic (`signoff sim` of the bench
 package on a copy of signoff/lna.toml without the layout key), under the specification's 11 dB.

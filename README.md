@@ -230,8 +230,10 @@ search in a plain deck with benches/trim_search.inc to show that both pick the s
 Rd0 (5.73 by 4.6 um of res_high_po, 333 ohm at tt) and 31 equal units (0.35 by 9 um, 9.9
 kohm at tt) sit across Ld. ltrim0 to ltrim4 switch the units in binary groups of 1, 2, 4, 8 and 16,
 each unit through its own pfet at its vdd_core end, so the load code is the number of units on and
-S21 falls by 0.09 to 0.14 dB a code. Code 15 reproduces the fixed load of earlier releases at tt,
-and every row of the specification is signed there. A receiver that calibrates its gain through its
+S21 falls by 0.087 to 0.140 dB a code. Code 15 gives 15.37 dB at tt, against 15.31 dB with the
+fixed load of earlier releases, and every row of the specification is signed there. These figures
+come from the release run of signoff/lna.toml on commit 717db83, and the fixed load's from
+`signoff sim signoff/lna.toml s_params --corner tt` on commit 2314611. A receiver that calibrates its gain through its
 own signal chain, or the gain trim of a later release, steps the code towards the target S21 of
 15.65 dB at 27 C and 1.8 V.
 
