@@ -316,7 +316,10 @@ its fifth-order term is at most 0.08 of the third-order term at the top level. A
 schematic transistors at ss_cold, -30 dBm a tone and 10 MHz apart (`make two-tone`, run by hand on
 the netlists of commit c32777c, before the macro was drawn), gave IIP3 -5.57 dBm against the
 model's -5.23 dBm, so the model read 0.34 dB high there. The input 1 dB compression point is
--15.1 dBm at tt and -17.1 dBm at ss_cold, where the follower clips.
+-15.1 dBm at tt and -17.1 dBm at ss_cold, where the follower clips. No maximum input power is
+characterised. The drain of M2 swings above vdd through Ld under a large input, so check the device
+voltages against the 1.8 V rating of nfet_01v8 before you apply in-band signals near or above the
+input 1 dB compression point.
 
 Supplies, ground and package
 ----------------------------
@@ -598,7 +601,8 @@ Its supply pins only switch it off, so it has no supply or temperature dependenc
 and its parameters are those of one corner. The band is one resonator, checked at 2.0 and 3.0 GHz
 only. The rise after pd falls is a delay and one pole fitted at 50% and 98%, so the shape between
 them is approximate. Second-order products and the slow bias shifts under a large signal are left
-out, as in the fit. In a two-tone run the model reads IIP3 within 0.05 dB of its formula.
+out, as in the fit. In a two-tone run at -60 dBm a tone the model reads IIP3 within 0.05 dB of its
+formula.
 
 model/lna_tb.sv is a self-checking testbench of the model. It checks the two-tone IIP3 against
 the formula, the small-signal gain and the gain at codes 0, 7 and 15 and at both reference errors
