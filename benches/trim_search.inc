@@ -60,7 +60,7 @@ foreach trim_n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let trim_current = trim_readings[trim_best]
 
-* Reject an open pin or a saturated search
+* Reject an open pin, or a code outside the window
 let trim_rejected = 0
 if vecmax(trim_readings) lt 40u
   echo "trim search rejects the part: open pin, every reading is below 40 uA"
@@ -70,11 +70,13 @@ if trim_rejected eq 0 and vecmax(trim_readings) - vecmin(trim_readings) lt 0.25 
   echo "trim search rejects the part: open pin, the readings do not move with the code"
   let trim_rejected = 1
 end
-if trim_rejected eq 0 and (trim_best eq 0 or trim_best eq 15)
-  if trim_current lt 3.84m or trim_current gt 4.16m
+if trim_rejected eq 0 and (trim_current lt 3.84m or trim_current gt 4.16m)
+  if trim_best eq 0 or trim_best eq 15
     echo "trim search rejects the part: saturated search, end code $&trim_best is outside 3.84 to 4.16 mA"
-    let trim_rejected = 1
+  else
+    echo "trim search rejects the part: code $&trim_best is outside 3.84 to 4.16 mA"
   end
+  let trim_rejected = 1
 end
 
 * Hold the code at the corner's supply and temperature

@@ -70,8 +70,10 @@ Findings
    * - 7
      - An open test pin or a part out of range at code 15 was reported as trimmed.
      - minor
-     - The production procedure rejects an open pin and a saturated search.
-     - Tests of the trim procedure (open pin, saturated search, tie, garbled reading).
+     - The production procedure and the plain-deck search reject an open pin, and a part whose
+       current at the chosen code, end code or not, is outside 3.84 to 4.16 mA.
+     - Tests of the trim procedure and the search deck (open pin, saturated search, stuck trim line,
+       tie, garbled reading), and rows trim_stuck_rejected and trim_stuck_search_rejected.
    * - 8
      - The replica current returned through Ls, so the core current had two values.
      - minor

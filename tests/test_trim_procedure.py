@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from trim import procedure  # noqa: E402
-from trim.procedure import GarbledReadings, OpenPin, RejectedPart, SaturatedSearch, choose_code  # noqa: E402
+from trim.procedure import GarbledReadings, OpenPin, OutsideWindow, RejectedPart, SaturatedSearch, choose_code  # noqa: E402
 
 mA = 1e-3
 
@@ -24,6 +24,10 @@ def with_readings(changes, base=None):
     for code, value in changes.items():
         readings[code] = value
     return readings
+
+
+def stuck_low(readings, bit):
+    return [readings[code & ~(1 << bit)] for code in range(16)]
 
 
 def report(name, readings, outcome):
@@ -136,9 +140,12 @@ def test_zero_readings_are_an_open_pin():
 
 
 def test_one_working_bit_is_not_an_open_pin():
-    # Only trim3 acts: the readings still move with the code
+    # Only trim3 acts: the readings still move with the code, and code 8 at 4.224 mA is outside the window
     readings = [3.2 * mA * (1 + 0.32 * (code >= 8)) for code in range(16)]
-    assert choose_code(readings) == 8
+    with pytest.raises(OutsideWindow, match="code 8 gives 4.224 mA, above") as caught:
+        choose_code(readings)
+    assert caught.value.code == 8
+    assert not isinstance(caught.value, (OpenPin, SaturatedSearch))
 
 
 def test_open_pin_is_a_rejection():
@@ -184,10 +191,46 @@ def test_window_edges_are_inside():
     assert choose_code(high) == 0
 
 
-def test_inner_code_outside_window_is_not_rejected():
-    # Steps of 0.5 mA leave code 4 at 3.8 mA, and the rule rejects only at the end codes
+@pytest.mark.parametrize("falling", [False, True])
+def test_inner_code_outside_window_is_rejected(falling):
+    # Steps of 0.5 mA leave code 4 at 3.8 mA, the nearest, and the window holds at every code
     readings = [(1.8 + 0.5 * code) * mA for code in range(16)]
-    assert choose_code(readings) == 4
+    if falling:
+        readings.reverse()
+    with pytest.raises(OutsideWindow, match="code 1?[14] gives 3.8 mA, below") as caught:
+        choose_code(readings)
+    report("steps of 0.5 mA", readings, caught.value)
+    assert caught.value.code == (11 if falling else 4)
+    assert not isinstance(caught.value, SaturatedSearch)
+
+
+def test_inner_code_above_window_is_rejected():
+    # Code 5 at 4.2 mA is nearer than code 4 at 3.7 mA
+    readings = [(1.7 + 0.5 * code) * mA for code in range(16)]
+    with pytest.raises(OutsideWindow, match="code 5 gives 4.2 mA, above") as caught:
+        choose_code(readings)
+    assert caught.value.code == 5
+
+
+def test_inner_codes_at_window_edges_are_accepted():
+    low = with_readings({7: procedure.WINDOW[0]}, [3.0 * mA] * 7 + [0.0] * 9)
+    high = with_readings({7: procedure.WINDOW[1]}, [5.0 * mA] * 7 + [6.0 * mA] * 9)
+    assert choose_code(low) == 7
+    assert choose_code(high) == 7
+
+
+# Trim line stuck low
+
+@pytest.mark.parametrize("bit, code, current", [(3, 7, 3.300), (2, 11, 3.712)])
+def test_stuck_trim_line_is_rejected(bit, code, current):
+    # With trim3 low, codes 8 to 15 repeat codes 0 to 7 and code 7 is the nearest, 17% under 4 mA
+    readings = stuck_low(dac(2.578 * mA), bit)
+    assert readings[code] == pytest.approx(current * mA, abs=1e-6)
+    with pytest.raises(RejectedPart, match=f"code {code} gives {current:.4g} mA, below") as caught:
+        choose_code(readings)
+    report(f"trim{bit} stuck low", readings, caught.value)
+    assert caught.value.code == code
+    assert not isinstance(caught.value, OpenPin)
 
 
 # Garbled or missing readings

@@ -34,9 +34,10 @@ def standin_ma(code, iref_scale=1.0, vdd=1.8, temp=27.0):
     return 4.0 * (25 + code) / 31.25 * iref_scale * (1 + 0.002 * (temp - 27)) * (1 + 0.5 * (vdd - 1.8))
 
 
-def run_deck(folder, corner="tt", iref_scale=1.0, top="lna.spice", header=None):
+def run_deck(folder, corner="tt", iref_scale=1.0, top="lna.spice", header=None, defects=()):
     vdd, _ = CORNERS[corner]
-    includes = [header or CASES / f"header_{corner}.spice", CASES / "cells.spice", CASES / top, BENCH, SEARCH]
+    includes = [header or CASES / f"header_{corner}.spice", CASES / "cells.spice", CASES / top, BENCH,
+                *(CASES / defect for defect in defects), SEARCH]
     # The corner's values come last, as the sign-off tool appends them
     lines = ["LNA trim search test", *(f'.include "{path}"' for path in includes),
              "Vpd pd 0 0", "Rsource rfin 0 50", "Rload rfout 0 50", DECK_CONTROL,
@@ -164,6 +165,23 @@ def test_saturated_but_inside_is_accepted(tmp_path):
     values = figures(done.stdout)
     assert values["trim_code"] == 15
     assert values["trim_rejected"] == 0
+
+
+@pytest.mark.parametrize("defect, iref_scale, code, reading", [
+    # Codes 8 to 15 repeat codes 0 to 7, so code 7 at 3.2768 mA is the nearest
+    ("trim3_low.inc", 0.8, 7, "trim search code 15: 3.2768 mA"),
+    # Codes 1 and 4 are neighbours, and code 4 at 4.1701 mA is nearer than code 1 at 3.7387 mA
+    ("trim1_low.inc", 1.1234, 4, "trim search code 6: 4.17006 mA"),
+])
+def test_stuck_trim_line_is_rejected(tmp_path, defect, iref_scale, code, reading):
+    done = run_deck(tmp_path, "tt", iref_scale, defects=[defect])
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert values["trim_rejected"] == 1
+    assert values["trim_code"] == code
+    assert values["trim_current_ma"] == pytest.approx(standin_ma(code, iref_scale), abs=1e-4)
+    assert reading in done.stdout
+    assert f"trim search rejects the part: code {code} is outside 3.84 to 4.16 mA" in done.stdout
 
 
 # Failures

@@ -14,7 +14,7 @@ TESTER = ROOT / "trim" / "tester.py"
 
 CORNERS = {"tt": ("1.8", "27"), "ss_cold": ("1.7", "-40"), "ff_cold": ("1.9", "-40")}
 FIGURES = ["trim_code", "core_current_ma", "untrimmed_code0_ma", "untrimmed_code15_ma", "untrimmed_k", "trim_vdd",
-           "trim_temp", "trim_rejected", "search_code", "code_difference"]
+           "trim_temp", "trim_rejected", "search_code", "search_rejected", "code_difference"]
 
 
 def standin_ma(code, iref_scale=1.0, vdd=1.8, temp=27.0):
@@ -70,7 +70,7 @@ def test_mismatch_sample_skips_the_plain_deck_search(tmp_path):
     done = run_tester(tmp_path, changes={"SIGNOFF_SEED": "3"}, options=["--ngspice", str(failing)])
     assert done.returncode == 0
     values = figures(done.stdout)
-    assert list(values) == FIGURES[:-2]
+    assert list(values) == FIGURES[:-3]
     assert values["trim_code"] == 6
     assert "not repeated on mismatch sample 3" in done.stdout
     assert run_tester(tmp_path, options=["--ngspice", str(failing)]).returncode == 1
@@ -175,6 +175,23 @@ def test_saturated_search_is_rejected(tmp_path, iref_scale, code, side):
     assert re.search(rf"(?m)^rejected: saturated search: end code {code} .* {side}", done.stdout)
 
 
+def test_trim3_stuck_low_is_rejected(tmp_path):
+    # Codes 8 to 15 repeat codes 0 to 7, so code 7 at 3.2768 mA is the nearest
+    include = str(CASES / "trim3_low.inc")
+    done = run_tester(tmp_path, iref_scale=0.8, options=["--include", include])
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert [value for code, value in readings(done.stdout) if code >= 8] == [
+        value for code, value in readings(done.stdout) if code < 8]
+    assert values["trim_rejected"] == 1
+    assert values["trim_code"] == 7
+    assert values["core_current_ma"] == pytest.approx(standin_ma(7, 0.8), abs=1e-4)
+    assert values["search_rejected"] == 1
+    assert values["search_code"] == 7
+    assert re.search(r"(?m)^rejected: .*code 7 gives 3\.277 mA, below the window", done.stdout)
+    assert include in (tmp_path / "trim_search.sp").read_text()
+
+
 # Failures
 
 def assert_failed(done, message):
@@ -197,6 +214,11 @@ def test_netlist_is_read(tmp_path):
 
 def test_missing_top_cell_fails(tmp_path):
     assert_failed(run_tester(tmp_path, top="no_such_top.spice"), "the top cell names no file")
+
+
+def test_missing_include_fails(tmp_path):
+    done = run_tester(tmp_path, options=["--include", str(CASES / "no_such_defect.inc")])
+    assert_failed(done, "the include names no file")
 
 
 @pytest.mark.parametrize("name, value, message", [

@@ -47,7 +47,11 @@ class OpenPin(RejectedPart):
     pass
 
 
-class SaturatedSearch(RejectedPart):
+class OutsideWindow(RejectedPart):
+    pass
+
+
+class SaturatedSearch(OutsideWindow):
     pass
 
 
@@ -98,9 +102,9 @@ def choose_code(readings):
     """Return the trim code for the readings of codes 0 to 15, in amperes.
 
     Raises GarbledReadings for unusable input, OpenPin when the current does
-    not move with the code, and SaturatedSearch when an end code is chosen and
-    its current is still outside the window. A rejection carries the code the
-    search ended on.
+    not move with the code, and OutsideWindow when the current at the chosen
+    code is outside the window, as SaturatedSearch at an end code. A rejection
+    carries the code the search ended on.
     """
     values = check_readings(readings)
     code = nearest_code(values)
@@ -117,11 +121,14 @@ def choose_code(readings):
         raise OpenPin(f"open pin: the readings span {span * 1e6:.3g} uA over codes 0 to {CODES - 1}, "
                       f"less than a quarter step ({limit * 1e6:.3g} uA)", code)
 
-    # Reject a search that ran out of range
+    # Reject a chosen code outside the window
+    # An inner code lands there when a DAC step is missing or too large, as with a stuck trim line.
     low, high = WINDOW
     current = values[code]
-    if code in (0, CODES - 1) and not low <= current <= high:
+    if not low <= current <= high:
         side = "below" if current < low else "above"
-        raise SaturatedSearch(f"saturated search: end code {code} gives {current * 1e3:.4g} mA, "
-                              f"{side} the window {low * 1e3:.2f} to {high * 1e3:.2f} mA", code)
+        window = f"{side} the window {low * 1e3:.2f} to {high * 1e3:.2f} mA"
+        if code in (0, CODES - 1):
+            raise SaturatedSearch(f"saturated search: end code {code} gives {current * 1e3:.4g} mA, {window}", code)
+        raise OutsideWindow(f"outside the window: code {code} gives {current * 1e3:.4g} mA, {window}", code)
     return code

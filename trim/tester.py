@@ -321,12 +321,15 @@ def main(argv=None):
     parser.add_argument("--top", default=str(TOP), help="top cell netlist (default ip/lna.spice)")
     parser.add_argument("--library", default=LIBRARY, help="ngspice shared library")
     parser.add_argument("--ngspice", default="ngspice", help="ngspice program for the plain-deck search")
+    parser.add_argument("--include", action="append", default=[],
+                        help="deck lines placed after the bench, such as a defect of the part under test")
     options = parser.parse_args(argv)
 
     try:
         environ = dict(os.environ)
         run = read_environment(environ)
         top = existing_file("the top cell", options.top)
+        extra = [existing_file("the include", include) for include in options.include]
         for path in (BENCH, SEARCH):
             if not path.is_file():
                 raise TesterError(f"missing bench file {path}")
@@ -334,7 +337,7 @@ def main(argv=None):
               f"iref_scale {run.iref_scale:g}, seed {run.seed or 'none'}", flush=True)
 
         # Trim and measure in one session
-        deck = write_deck(run.folder / "trim_tester.sp", "LNA trim tester", run, top)
+        deck = write_deck(run.folder / "trim_tester.sp", "LNA trim tester", run, top, extra)
         with open(run.folder / "trim_tester.log", "w") as log:
             session = Session(options.library, log)
             figures = trim(session, deck, run)
@@ -346,13 +349,14 @@ def main(argv=None):
         if run.seed:
             print(f"plain-deck search not repeated on mismatch sample {run.seed}", flush=True)
             return 0
-        deck = write_deck(run.folder / "trim_search.sp", "LNA trim search cross-check", run, top, [SEARCH])
+        deck = write_deck(run.folder / "trim_search.sp", "LNA trim search cross-check", run, top, [*extra, SEARCH])
         code, rejected = search_code(options.ngspice, deck, run.folder, environ)
         print(f"plain-deck search chose code {code}, rejected {rejected}", flush=True)
         if rejected != figures["trim_rejected"]:
             print(f"note: the plain-deck search and the tester disagree on rejection "
                   f"({rejected} against {figures['trim_rejected']})", flush=True)
         print(f"search_code = {code}", flush=True)
+        print(f"search_rejected = {rejected}", flush=True)
         print(f"code_difference = {abs(code - figures['trim_code'])}", flush=True)
     except TesterError as error:
         print(f"trim tester failed: {error}", file=sys.stderr, flush=True)

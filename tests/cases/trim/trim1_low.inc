@@ -1,0 +1,4 @@
+* Trim1 line held low
+* An open or shorted trim line leaves the pin low whatever the code, so this
+* comes after the bench and replaces its bit.
+.param trim_b1=0

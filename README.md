@@ -220,10 +220,13 @@ The coil pins expect Lg 5.5 nH, Ls 1.4 nH, Lx 2.5 nH and Ld 8 nH, each with a Q 
 
 The DAC scales the bias mirror from 0.80 to 1.28 of the reference in steps of 0.032. The production
 procedure (trim/procedure.py) reads the vdd_core current at every code at 27 C and 1.8 V and takes
-the code closest to 4 mA. It rejects a part whose best code is still outside 4 mA within 4%, and a
-part whose readings show an open pin. The bench trim (trim/tester.py) runs that procedure with
-ngspice as the tester, holds the code at the corner's own supply and temperature, and repeats the
-search in a plain deck with benches/trim_search.inc to show that both pick the same code.
+the code closest to 4 mA. It rejects the part when the current at that code is outside 3.84 to 4.16
+mA, whatever the code, or when the readings do not move with the code (an open pin). The bench trim
+(trim/tester.py) runs that procedure with ngspice as the tester, holds the code at the corner's own
+supply and temperature, and repeats the search in a plain deck with benches/trim_search.inc to show
+that both pick the same code. The bench trim_stuck runs the same tester at tt and iref 0.8 on a part
+whose trim3 line is held low (tests/cases/trim/trim3_low.inc), so that no code reaches the window,
+and the rows trim_stuck_rejected and trim_stuck_search_rejected require both searches to reject it.
 
 ## Load trim
 
