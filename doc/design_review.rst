@@ -68,7 +68,8 @@ Findings
      - Test of the equal code from the procedure and the include at tt, ss_cold and ff_cold, and row
        trim_agreement at the same corners.
    * - 7
-     - An open test pin or a part out of range at code 15 was reported as trimmed.
+     - An open test pin, a part out of range at code 15, or a part with a trim line stuck low was
+       reported as trimmed.
      - minor
      - The production procedure and the plain-deck search reject an open pin, and a part whose
        current at the chosen code, end code or not, is outside 3.84 to 4.16 mA.

@@ -223,14 +223,14 @@ def test_inner_codes_at_window_edges_are_accepted():
 
 @pytest.mark.parametrize("bit, code, current", [(3, 7, 3.300), (2, 11, 3.712)])
 def test_stuck_trim_line_is_rejected(bit, code, current):
-    # With trim3 low, codes 8 to 15 repeat codes 0 to 7 and code 7 is the nearest, 17% under 4 mA
+    # With trim3 low, codes 8 to 15 repeat codes 0 to 7, so code 7 is the nearest, 17% under 4 mA
     readings = stuck_low(dac(2.578 * mA), bit)
     assert readings[code] == pytest.approx(current * mA, abs=1e-6)
-    with pytest.raises(RejectedPart, match=f"code {code} gives {current:.4g} mA, below") as caught:
+    with pytest.raises(OutsideWindow, match=f"code {code} gives {current:.4g} mA, below") as caught:
         choose_code(readings)
     report(f"trim{bit} stuck low", readings, caught.value)
     assert caught.value.code == code
-    assert not isinstance(caught.value, OpenPin)
+    assert not isinstance(caught.value, SaturatedSearch)
 
 
 # Garbled or missing readings

@@ -181,8 +181,8 @@ def test_trim3_stuck_low_is_rejected(tmp_path):
     done = run_tester(tmp_path, iref_scale=0.8, options=["--include", include])
     assert done.returncode == 0
     values = figures(done.stdout)
-    assert [value for code, value in readings(done.stdout) if code >= 8] == [
-        value for code, value in readings(done.stdout) if code < 8]
+    currents = [value for _, value in readings(done.stdout)]
+    assert currents[8:] == currents[:8]
     assert values["trim_rejected"] == 1
     assert values["trim_code"] == 7
     assert values["core_current_ma"] == pytest.approx(standin_ma(7, 0.8), abs=1e-4)
